@@ -1,0 +1,21 @@
+* Betrim start-up from a 10 us supply ramp
+.include ../spice/betrim.spice
+.include betrim_tb.spice
+.param vdd=3.0 dvdd=1.2 code=32
+
+* RAMPS
+* VDD and the bandgap reference rise together in 10 us while the chop clock runs.
+Vsup vdd_src 0 PWL(0 0 10u {vdd})
+Vref vref_src 0 PWL(0 0 10u 1.2)
+
+.tran 10n 100u
+.control
+save capp capn vdd xdut.vreg @n.xdut.xsensor.xbias.xns.nsg13_hv_nmos[ids]
+run
+wrdata startup.dat v(capp) v(capn)
+wrdata startup_rails.dat v(vdd) v(xdut.vreg)
+meas tran leg_amps avg @n.xdut.xsensor.xbias.xns.nsg13_hv_nmos[ids] from=80u to=100u
+let leg_residual_na = abs(leg_amps) * 1e9
+echo "leg_residual_na = $&leg_residual_na"
+.endc
+.end

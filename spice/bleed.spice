@@ -1,0 +1,136 @@
+* Betrim bleed current sink
+
+.subckt bleed VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP FBO FBI
+
+* BIAS FROM IBL
+XMN1 IBL IBL VSS VSS sg13_hv_nmos w=16u l=4u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 16 units, IBL sits near 0.73 V
+XMN2 VBP IBL VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/16 copy, about 0.29 uA
+XMP1 VBP VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2 VCN VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3 VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, leaves 0.22 to 0.25 V on the sink devices
+
+* DIVIDER
+XRB1 VREG NB1 VSS bleed_string
+XRB2 NB1 NB2 VSS bleed_string
+XRB3 NB2 NB3 VSS bleed_string
+XRB4 NB3 NB4 VSS bleed_string
+XRB5 NB4 NB5 VSS bleed_string
+XRB6 NB5 NB6 VSS bleed_string
+XRB7 NB6 NB7 VSS bleed_string
+XRB8 NB7 NB8 VSS bleed_string
+XRB9 NB8 NB9 VSS bleed_string
+XRB10 NB9 NB10 VSS bleed_string
+XRB11 NB10 NB11 VSS bleed_string
+XRB12 NB11 NB12 VSS bleed_string
+XRB13 NB12 NB13 VSS bleed_string
+XRB14 NB13 NB14 VSS bleed_string
+XRB15 NB14 NB15 VSS bleed_string
+XRB16 NB15 NB16 VSS bleed_string
+XRB17 NB16 NB17 VSS bleed_string
+XRB18 NB17 NB18 VSS bleed_string
+XRB19 NB18 NB19 VSS bleed_string
+XRB20 NB19 NB20 VSS bleed_string
+XRB21 NB20 NB21 VSS bleed_string
+XRB22 NB21 NB22 VSS bleed_string
+XRB23 NB22 NB23 VSS bleed_string
+XRB24 NB23 VDIV VSS bleed_string
+XRA1 VDIV NA1 VSS bleed_string
+XRA2 NA1 NA2 VSS bleed_string
+XRA3 NA2 NA3 VSS bleed_string
+XRA4 NA3 NA4 VSS bleed_string
+XRA5 NA4 NA5 VSS bleed_string
+XRA6 NA5 NA6 VSS bleed_string
+XRA7 NA6 NA7 VSS bleed_string
+XRA8 NA7 VSS VSS bleed_string
+
+* OTA
+XMP3 TAIL VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP4 DA VDIV TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS pair, the inputs sit at 0.6 V
+XMP5 DB FBI TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN4 DA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN5 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN6 GATE DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN7 DM DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP6 DM DM VREG VREG sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP7 GATE DM VREG VREG sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output swings to 1.5 V for the follower gate
+XC1 GATE VSS cap_cmim w=14u l=14u $ dominant pole, about 0.3 pF
+XC2 GATE VSS cparasitic c=5f $ estimated wire load
+
+* R0 BRANCH
+XMN8 FOLD GATE FBO VSS sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ follower, wide for a low Vgs
+* Ibleed at code 32 is about 105.5 uA divided by the count of RU in this string (tt).
+XR0_1 FBO NR1 VSS rhigh w=2u l=16u
+XR0_2 NR1 NR2 VSS rhigh w=2u l=16u
+XR0_3 NR2 NR3 VSS rhigh w=2u l=16u
+XR0_4 NR3 NR4 VSS rhigh w=2u l=16u
+XR0_5 NR4 NR5 VSS rhigh w=2u l=16u
+XR0_6 NR5 NR6 VSS rhigh w=2u l=16u
+XR0_7 NR6 NR7 VSS rhigh w=2u l=16u
+XR0_8 NR7 NR8 VSS rhigh w=2u l=16u
+XR0_9 NR8 NR9 VSS rhigh w=2u l=16u
+XR0_10 NR9 NR10 VSS rhigh w=2u l=16u
+XR0_11 NR10 NR11 VSS rhigh w=2u l=16u
+XR0_12 NR11 NR12 VSS rhigh w=2u l=16u
+XR0_13 NR12 NR13 VSS rhigh w=2u l=16u
+XR0_14 NR13 NR14 VSS rhigh w=2u l=16u
+XR0_15 NR14 NR15 VSS rhigh w=2u l=16u
+XR0_16 NR15 NR16 VSS rhigh w=2u l=16u
+XR0_17 NR16 NR17 VSS rhigh w=2u l=16u
+XR0_18 NR17 NR18 VSS rhigh w=2u l=16u
+XR0_19 NR18 NR19 VSS rhigh w=2u l=16u
+XR0_20 NR19 VSS VSS rhigh w=2u l=16u
+XC3 FBO VSS cparasitic c=10f $ estimated wire load
+
+* FOLD MIRROR
+XMP8 FOLD FOLD VREG VREG sg13_hv_pmos w=32u l=8u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ 16 units of 2u/8u, vdsat about 0.2 V
+XMP9 SUM FOLD VREG VREG sg13_hv_pmos w=32u l=8u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ base copy, 1:1
+XMP10 NDR FOLD VREG VREG sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1/16 copy feeds the DAC reference
+XMN9 NDR NDR VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN10 VBD NDR VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XC4 FOLD VSS cparasitic c=5f $ estimated wire load
+
+* SINK MIRROR
+XMN11 SUM VCN NI VSS sg13_hv_nmos w=20u l=4u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ low-voltage cascode
+XMN12 NI SUM VSS VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ 8 units of 5u/8u
+XMN13 VOUTP VCN NO VSS sg13_hv_nmos w=40u l=4u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ rout above 600 MOhm at every corner
+XMN14 NO SUM VSS VSS sg13_hv_nmos w=80u l=8u ng=16 as=27.2p ad=27.2p ps=170.88u pd=170.88u $ 16 units, so Ibleed is twice the sum
+XC5 SUM VSS cparasitic c=10f $ estimated wire load
+
+* TRIM DAC
+XMP11 VBD VBD VREG VREG sg13_hv_pmos w=40u l=10u ng=40 as=13.6p ad=13.6p ps=107.2u pd=107.2u $ 40 units, so one unit is about 1/640 of the R0 current
+XMP12 D0 VBD VREG VREG sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit, the LSB
+XMP13 D1 VBD VREG VREG sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 2 units
+XMP14 D2 VBD VREG VREG sg13_hv_pmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ 4 units
+XMP15 D3 VBD VREG VREG sg13_hv_pmos w=8u l=10u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ 8 units
+XMP16 D4 VBD VREG VREG sg13_hv_pmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 16 units
+XMP17 D5 VBD VREG VREG sg13_hv_pmos w=32u l=10u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u $ 32 units
+
+* STEERING
+XMN15 SUM T0 D0 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN16 VSS T0B D0 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN17 SUM T1 D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN18 VSS T1B D1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN19 SUM T2 D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN20 VSS T2B D2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN21 SUM T3 D3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN22 VSS T3B D3 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN23 SUM T4 D4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN24 VSS T4B D4 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN25 SUM T5 D5 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN26 VSS T5B D5 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+.ends bleed
+
+* Ten RU in series
+.subckt bleed_string A B VSS
+XR1 A N1 VSS rhigh w=2u l=16u
+XR2 N1 N2 VSS rhigh w=2u l=16u
+XR3 N2 N3 VSS rhigh w=2u l=16u
+XR4 N3 N4 VSS rhigh w=2u l=16u
+XR5 N4 N5 VSS rhigh w=2u l=16u
+XR6 N5 N6 VSS rhigh w=2u l=16u
+XR7 N6 N7 VSS rhigh w=2u l=16u
+XR8 N7 N8 VSS rhigh w=2u l=16u
+XR9 N8 N9 VSS rhigh w=2u l=16u
+XR10 N9 B VSS rhigh w=2u l=16u
+.ends bleed_string

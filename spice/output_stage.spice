@@ -1,0 +1,132 @@
+* Betrim output stage
+
+.subckt output_stage VOUTP VOUTN VREG VSS
+
+* ROUT
+* 20.75 RU from VOUTP to VSS, so N x Rout/Rptat = 41.5, which sets 8.0 mV/C with N = 2 and Rptat = 1 RU
+XRO1 VOUTP rout1 VSS rhigh w=2u l=16u
+XRO2 rout1 rout2 VSS rhigh w=2u l=16u
+XRO3 rout2 rout3 VSS rhigh w=2u l=16u
+XRO4 rout3 rout4 VSS rhigh w=2u l=16u
+XRO5 rout4 rout5 VSS rhigh w=2u l=16u
+XRO6 rout5 rout6 VSS rhigh w=2u l=16u
+XRO7 rout6 rout7 VSS rhigh w=2u l=16u
+XRO8 rout7 rout8 VSS rhigh w=2u l=16u
+XRO9 rout8 rout9 VSS rhigh w=2u l=16u
+XRO10 rout9 rout10 VSS rhigh w=2u l=16u
+XRO11 rout10 rout11 VSS rhigh w=2u l=16u
+XRO12 rout11 rout12 VSS rhigh w=2u l=16u
+XRO13 rout12 rout13 VSS rhigh w=2u l=16u
+XRO14 rout13 rout14 VSS rhigh w=2u l=16u
+XRO15 rout14 rout15 VSS rhigh w=2u l=16u
+XRO16 rout15 rout16 VSS rhigh w=2u l=16u
+XRO17 rout16 rout17 VSS rhigh w=2u l=16u
+XRO18 rout17 rout18 VSS rhigh w=2u l=16u
+XRO19 rout18 rout19 VSS rhigh w=2u l=16u
+XRO20 rout19 rout20 VSS rhigh w=2u l=16u
+* Three RU in series, in parallel with one, make the last 0.75 RU.
+XRO21 rout20 VSS VSS rhigh w=2u l=16u
+XRO22 rout20 rout22 VSS rhigh w=2u l=16u
+XRO23 rout22 rout23 VSS rhigh w=2u l=16u
+XRO24 rout23 VSS VSS rhigh w=2u l=16u
+
+* VOUTN DIVIDER
+* 72 RU over 20 RU: 0.2174 of VREG, 2.2 uA, 188 kOhm seen by the ADC
+XRD1 VREG div1 VSS rhigh w=2u l=16u
+XRD2 div1 div2 VSS rhigh w=2u l=16u
+XRD3 div2 div3 VSS rhigh w=2u l=16u
+XRD4 div3 div4 VSS rhigh w=2u l=16u
+XRD5 div4 div5 VSS rhigh w=2u l=16u
+XRD6 div5 div6 VSS rhigh w=2u l=16u
+XRD7 div6 div7 VSS rhigh w=2u l=16u
+XRD8 div7 div8 VSS rhigh w=2u l=16u
+XRD9 div8 div9 VSS rhigh w=2u l=16u
+XRD10 div9 div10 VSS rhigh w=2u l=16u
+XRD11 div10 div11 VSS rhigh w=2u l=16u
+XRD12 div11 div12 VSS rhigh w=2u l=16u
+XRD13 div12 div13 VSS rhigh w=2u l=16u
+XRD14 div13 div14 VSS rhigh w=2u l=16u
+XRD15 div14 div15 VSS rhigh w=2u l=16u
+XRD16 div15 div16 VSS rhigh w=2u l=16u
+XRD17 div16 div17 VSS rhigh w=2u l=16u
+XRD18 div17 div18 VSS rhigh w=2u l=16u
+XRD19 div18 div19 VSS rhigh w=2u l=16u
+XRD20 div19 div20 VSS rhigh w=2u l=16u
+XRD21 div20 div21 VSS rhigh w=2u l=16u
+XRD22 div21 div22 VSS rhigh w=2u l=16u
+XRD23 div22 div23 VSS rhigh w=2u l=16u
+XRD24 div23 div24 VSS rhigh w=2u l=16u
+XRD25 div24 div25 VSS rhigh w=2u l=16u
+XRD26 div25 div26 VSS rhigh w=2u l=16u
+XRD27 div26 div27 VSS rhigh w=2u l=16u
+XRD28 div27 div28 VSS rhigh w=2u l=16u
+XRD29 div28 div29 VSS rhigh w=2u l=16u
+XRD30 div29 div30 VSS rhigh w=2u l=16u
+XRD31 div30 div31 VSS rhigh w=2u l=16u
+XRD32 div31 div32 VSS rhigh w=2u l=16u
+XRD33 div32 div33 VSS rhigh w=2u l=16u
+XRD34 div33 div34 VSS rhigh w=2u l=16u
+XRD35 div34 div35 VSS rhigh w=2u l=16u
+XRD36 div35 div36 VSS rhigh w=2u l=16u
+XRD37 div36 div37 VSS rhigh w=2u l=16u
+XRD38 div37 div38 VSS rhigh w=2u l=16u
+XRD39 div38 div39 VSS rhigh w=2u l=16u
+XRD40 div39 div40 VSS rhigh w=2u l=16u
+XRD41 div40 div41 VSS rhigh w=2u l=16u
+XRD42 div41 div42 VSS rhigh w=2u l=16u
+XRD43 div42 div43 VSS rhigh w=2u l=16u
+XRD44 div43 div44 VSS rhigh w=2u l=16u
+XRD45 div44 div45 VSS rhigh w=2u l=16u
+XRD46 div45 div46 VSS rhigh w=2u l=16u
+XRD47 div46 div47 VSS rhigh w=2u l=16u
+XRD48 div47 div48 VSS rhigh w=2u l=16u
+XRD49 div48 div49 VSS rhigh w=2u l=16u
+XRD50 div49 div50 VSS rhigh w=2u l=16u
+XRD51 div50 div51 VSS rhigh w=2u l=16u
+XRD52 div51 div52 VSS rhigh w=2u l=16u
+XRD53 div52 div53 VSS rhigh w=2u l=16u
+XRD54 div53 div54 VSS rhigh w=2u l=16u
+XRD55 div54 div55 VSS rhigh w=2u l=16u
+XRD56 div55 div56 VSS rhigh w=2u l=16u
+XRD57 div56 div57 VSS rhigh w=2u l=16u
+XRD58 div57 div58 VSS rhigh w=2u l=16u
+XRD59 div58 div59 VSS rhigh w=2u l=16u
+XRD60 div59 div60 VSS rhigh w=2u l=16u
+XRD61 div60 div61 VSS rhigh w=2u l=16u
+XRD62 div61 div62 VSS rhigh w=2u l=16u
+XRD63 div62 div63 VSS rhigh w=2u l=16u
+XRD64 div63 div64 VSS rhigh w=2u l=16u
+XRD65 div64 div65 VSS rhigh w=2u l=16u
+XRD66 div65 div66 VSS rhigh w=2u l=16u
+XRD67 div66 div67 VSS rhigh w=2u l=16u
+XRD68 div67 div68 VSS rhigh w=2u l=16u
+XRD69 div68 div69 VSS rhigh w=2u l=16u
+XRD70 div69 div70 VSS rhigh w=2u l=16u
+XRD71 div70 div71 VSS rhigh w=2u l=16u
+XRD72 div71 VOUTN VSS rhigh w=2u l=16u
+XRD73 VOUTN div73 VSS rhigh w=2u l=16u
+XRD74 div73 div74 VSS rhigh w=2u l=16u
+XRD75 div74 div75 VSS rhigh w=2u l=16u
+XRD76 div75 div76 VSS rhigh w=2u l=16u
+XRD77 div76 div77 VSS rhigh w=2u l=16u
+XRD78 div77 div78 VSS rhigh w=2u l=16u
+XRD79 div78 div79 VSS rhigh w=2u l=16u
+XRD80 div79 div80 VSS rhigh w=2u l=16u
+XRD81 div80 div81 VSS rhigh w=2u l=16u
+XRD82 div81 div82 VSS rhigh w=2u l=16u
+XRD83 div82 div83 VSS rhigh w=2u l=16u
+XRD84 div83 div84 VSS rhigh w=2u l=16u
+XRD85 div84 div85 VSS rhigh w=2u l=16u
+XRD86 div85 div86 VSS rhigh w=2u l=16u
+XRD87 div86 div87 VSS rhigh w=2u l=16u
+XRD88 div87 div88 VSS rhigh w=2u l=16u
+XRD89 div88 div89 VSS rhigh w=2u l=16u
+XRD90 div89 div90 VSS rhigh w=2u l=16u
+XRD91 div90 div91 VSS rhigh w=2u l=16u
+XRD92 div91 VSS VSS rhigh w=2u l=16u
+
+* WIRING
+XCW1 VOUTP VSS cparasitic c=20f $ estimated wire load, VOUTP to the macro edge
+XCW2 VOUTN VSS cparasitic c=20f $ estimated wire load, VOUTN to the macro edge
+
+.ends output_stage

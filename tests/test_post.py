@@ -1,0 +1,113 @@
+import pytest
+
+from bench import post
+
+STEP = 5e-6
+
+
+def waveform(level, end_us=100.0):
+    """Time points every 0.5 us and level(t) at each."""
+    time = [index * 0.5e-6 for index in range(int(end_us * 2) + 1)]
+    return time, [level(t) for t in time]
+
+
+def chop_offset(t):
+    # Each state of a Gray cycle leaves its own error: +40, -40, +10, -10 mV.
+    return (0.040, -0.040, 0.010, -0.010)[int(t / STEP) % 4]
+
+
+def test_startup_step_known_answer():
+    time, positive = waveform(lambda t: (0.6 if t > 30e-6 else 0.0) + chop_offset(t))
+    figures = post.startup(time, positive, [0.0] * len(time))
+    assert figures["settle_us"] == pytest.approx(49.985)
+    assert figures["final_mv"] == pytest.approx(600.0)
+
+
+def test_startup_counts_negative_output():
+    time, positive = waveform(lambda t: 1.1)
+    _, negative = waveform(lambda t: 0.52 if t > 60e-6 else 0.0)
+    figures = post.startup(time, positive, negative)
+    assert figures["settle_us"] == pytest.approx(79.985)
+    assert figures["final_mv"] == pytest.approx(580.0)
+
+
+def test_startup_that_never_settles_fails():
+    time, positive = waveform(lambda t: t * 1e4)
+    with pytest.raises(post.MeasureError):
+        post.startup(time, positive, [0.0] * len(time))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_supply_spread_in_both_orders(sign):
+    def level(t):
+        return int(t / 25e-6) if t < 100e-6 else 3
+
+    time, positive = waveform(lambda t: 1.0 + sign * 1e-3 * level(t) + chop_offset(t))
+    _, regulated = waveform(lambda t: 2.4 + sign * 0.5e-3 * level(t))
+    figures = post.supply(time, positive, [0.5] * len(time), regulated)
+    assert figures["line_mv"] == pytest.approx(3.0)
+    assert figures["vreg_change_mv"] == pytest.approx(1.5)
+    assert figures["out_27_mv"] == pytest.approx(500.0)
+
+
+def test_mismatch_one_state_is_chop_00():
+    time, positive = waveform(lambda t: 1.0 + chop_offset(t), end_us=25.0)
+    figures = post.mismatch(time, positive, [0.464] * len(time))
+    assert figures["one_state_mv"] == pytest.approx(576.0)
+    assert figures["average_mv"] == pytest.approx(536.0)
+
+
+def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+    assert "startup.dat was not written" in capsys.readouterr().err
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    time, positive = waveform(lambda t: 1.0 + chop_offset(t), end_us=25.0)
+    rows = [f"{t:.6e} {p:.6e} {t:.6e} 0.464" for t, p in zip(time, positive)]
+    (tmp_path / "mismatch.dat").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["mismatch"]) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["one_state_mv = 576", "average_mv = 536"]
+
+
+def test_main_refuses_unknown_bench():
+    assert post.main(["sweep"]) == 2
+
+
+def trim_log(step_mv=2.0, skip=None, last_step_mv=None):
+    lines = ["Doing analysis at TEMP = 27.000000"]
+    volts = 0.536 + 32 * step_mv * 1e-3
+    for code in range(64):
+        if code != skip:
+            lines.append(f"trim_out {code} {volts:.6f}")
+        volts -= (last_step_mv if last_step_mv is not None and code == 62 else step_mv) * 1e-3
+    return "\n".join(lines)
+
+
+def test_trim_known_dac():
+    figures = post.trim(trim_log())
+    assert figures["step_min_mv"] == pytest.approx(2.0)
+    assert figures["step_max_mv"] == pytest.approx(2.0)
+    assert figures["range_up_degc"] == pytest.approx(8.0)
+    assert figures["range_down_degc"] == pytest.approx(7.75)
+
+
+def test_trim_catches_a_reversed_step():
+    figures = post.trim(trim_log(last_step_mv=-1.0))
+    assert figures["step_min_mv"] == pytest.approx(-1.0)
+    assert figures["step_max_mv"] == pytest.approx(2.0)
+
+
+def test_trim_direction_matters():
+    # A DAC that raised the output with the code would read as negative steps and ranges.
+    figures = post.trim(trim_log(step_mv=-2.0))
+    assert figures["step_max_mv"] == pytest.approx(-2.0)
+    assert figures["range_up_degc"] == pytest.approx(-8.0)
+
+
+@pytest.mark.parametrize("text", [trim_log(skip=17), trim_log() + "\ntrim_out 5 0.5", "trim_out 3 oops", ""])
+def test_trim_garbled_log_fails(text):
+    with pytest.raises(post.MeasureError):
+        post.trim(text)

@@ -1,0 +1,3 @@
+# Betrim
+
+Work in progress.
