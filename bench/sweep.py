@@ -70,16 +70,24 @@ def report(code, outputs, errors):
     return "\n".join(lines)
 
 
-def main():
+def main(argv=()):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        temperatures = tuple(int(word) for word in argv) or TEMPERATURES
+    except ValueError:
+        print(f"error: the temperatures {' '.join(argv)} are not whole degrees", file=sys.stderr)
+        return 2
+    if TRIM_DEGC not in temperatures or max(temperatures) == TRIM_DEGC:
+        print(f"error: the temperatures must hold {TRIM_DEGC} C and one above it", file=sys.stderr)
+        return 2
     try:
         reading = four_state_means(simulate(folder, NOMINAL_CODE, [TRIM_DEGC])[TRIM_DEGC])[0]
         print(f"reading at {TRIM_DEGC} C and code {NOMINAL_CODE}: {reading * 1e3:.2f} mV")
         code = trim_code(reading, NOMINAL_CODE)
-        outputs = simulate(folder, code, TEMPERATURES)
+        outputs = simulate(folder, code, temperatures)
         means = [four_state_means(states)[0] for states in outputs.values()]
-        errors = one_point_errors(TEMPERATURES, means)
-        two_point = two_point_errors(TEMPERATURES, means, TRIM_DEGC, TEMPERATURES[-1])
+        errors = one_point_errors(temperatures, means)
+        two_point = two_point_errors(temperatures, means, TRIM_DEGC, max(temperatures))
     except (SweepError, MeasureError, TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -93,10 +101,10 @@ def main():
     print(f"trim_code = {code}")
     print(f"err_worst_degc = {worst(errors):.4f}")
     print(f"err_max_degc = {abs(worst(errors)):.4f}")
-    print(f"slope_mv_per_degc = {slope(TEMPERATURES, means) * 1e3:.4f}")
+    print(f"slope_mv_per_degc = {slope(temperatures, means) * 1e3:.4f}")
     print(f"err_two_point_degc = {abs(worst(two_point)):.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import matplotlib.pyplot as plt
 
-from bench.measure import read_wrdata
+from bench.measure import four_state_means, read_wrdata, sample_times, state_outputs
 
 PLOTS = Path(__file__).resolve().parent.parent / "doc" / "plots"
 
@@ -32,13 +32,15 @@ def curves(folder):
 
 
 def startup(folder):
-    run = next((folder / "startup").glob("tt*temp=85*"))
+    run = folder / "startup" / "tt_temp_85"
     time, (positive, negative) = read_wrdata(run / "startup.dat", 2)
     _, (supply, regulated) = read_wrdata(run / "startup_rails.dat", 2)
     figure, axes = plt.subplots(figsize=(6, 3.5))
     axes.plot([t * 1e6 for t in time], supply, label="VDD", linewidth=0.8)
     axes.plot([t * 1e6 for t in time], regulated, label="VREG", linewidth=0.8)
     axes.plot([t * 1e6 for t in time], [p - n for p, n in zip(positive, negative)], label="VOUTP - VOUTN on the ADC", linewidth=0.8)
+    readings = four_state_means(state_outputs(time, positive, negative, 20))
+    axes.plot([t * 1e6 for t in sample_times(len(readings), first=4)], readings, "ko", markersize=3, label="four-state reading")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.grid(alpha=0.3)

@@ -59,3 +59,16 @@ def test_failed_simulation_fails(fake, capsys, mode):
     fake.setenv("FAKE_MODE", mode)
     assert sweep.main() == 1
     assert "error:" in capsys.readouterr().err
+
+
+def test_fewer_temperatures(fake, capsys):
+    fake.setenv("FAKE_SLOPE", "0.0078")
+    assert sweep.main(["-20", "37", "85"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["slope_mv_per_degc"] == pytest.approx(7.8, abs=1e-3)
+    assert found["err_worst_degc"] > 0
+
+
+@pytest.mark.parametrize("argv", [["-20", "85"], ["37"], ["-20", "x", "85"]])
+def test_bad_temperatures_fail(fake, argv):
+    assert sweep.main(argv) == 2

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-# Stands in for ngspice in the sweep tests: reads the code and temperatures from the deck
-# and writes each state's output as the line FAKE_SLOPE x (T + 30) + 2 mV - 2 mV x (code - 32),
-# with chop errors of +30, -30, +12 and -12 mV that cancel in the four-state mean.
+# Each state reads FAKE_SLOPE x (T + 30) + 2 mV - 2 mV x (code - 32), plus chop errors that cancel in the mean.
 import os
 import re
 import sys

@@ -1,3 +1,111 @@
 # Betrim
 
-Work in progress.
+Betrim is a trimmed analog temperature-sensor hard macro on IHP SG13G2 for a
+wearable body-monitoring chip. It gives an ADC a differential voltage that rises by
+8.0 mV/°C from -20 to 85 °C, reads within ±2.0 °C after one production trim at
+37 °C, and runs from a 2.7 to 3.6 V supply.
+
+A PTAT current from an 8:1 npn13G2 pair with a floating cascode mirror is copied
+twice into an output resistor. A threshold-independent bleed current, set by a
+resistor ratio and the regulated rail, is taken away from it, so the output starts
+at 80 mV at -20 °C. Chop switches exchange the two PMOS mirror devices and the two
+floating-cascode legs. The ADC reads the four chop states and takes their mean,
+which cancels the mirror and leg mismatch to first order. A PMOS regulator makes
+the 2.4 V rail from a 1.2 V bandgap reference, and a 6-bit bleed DAC trims the
+offset in 0.25 °C steps.
+
+    VDD, VREF --> regulator --> VREG 2.4 V --+--------------+--------------+
+                  (NMOS-input EA, PMOS pass,  |              |              |
+                   Miller Cc + Rz, Cb)    core_bias --> ptat_core --2 Iptat--> VOUTP --> output_stage --> VOUTN
+                                          (replicas,    (8:1 npn13G2,  |       ^        (Rout 20.75 RU,
+                                           1/5 diode,    floating       |       |         VOUTN divider)
+                                           Wilson,       cascode mirror,+-Iptat-> bleed (OTA, R0, fold,
+                                           start-up)     chop switches)           trim DAC) sinks Ibleed
+    DVDD, CHOP[1:0], TRIM[5:0] --> 8 x level_shifter (DVDD to VREG, true and complement)
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 2.7 to 3.6 V | analog supply |
+| VSS | ground | 0 V | ground and substrate |
+| DVDD | supply | 1.2 V ±10 % | logic level of CHOP and TRIM |
+| VREF | input | 1.2 V | bandgap reference, drives gates only |
+| CHOP[1:0] | input | DVDD logic | chop state, stepped 00, 01, 11, 10 every 5 µs |
+| TRIM[5:0] | input | DVDD logic | offset trim, 32 nominal, 0.25 °C a step, a higher code lowers the output |
+| VOUTP | output | 0.6 to 1.45 V | sensor output into the ADC's 2 pF sampling capacitor |
+| VOUTN | output | 0.52 V | 0.2174 of VREG for the ADC's negative input |
+
+The ADC empties its sampling capacitors and connects them at each chop edge, and
+samples at the end of the state. The reading is the mean of the four most recent
+states, in °C as (VOUTP - VOUTN) / 8 mV - 30.
+
+## Results
+
+Every figure is from the schematic (no block is drawn yet) and was made by
+`signoff sim signoff/betrim.toml BENCH --corner CORNER` on the committed netlists,
+one bench at a time. `signoff run` in CI makes them again and holds them to the rows.
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| error after the 37 °C trim, -20 to 85 °C | ≤ 2.0 °C | 0.41 | 0.52 | 0.51 | sweep |
+| slope | 7.8 to 8.2 mV/°C | 8.000 | 8.005 | 7.999 | sweep |
+| main function at typical | ≤ 2.0 °C | 0.41 | | | sweep |
+| output change, 2.7 to 3.6 V, 37 °C | ≤ 4 mV | 0.40 | 0.37 | 0.44 | supply |
+| regulator phase margin | ≥ 50° | 91.4 | 91.0 | 92.4 | regloop |
+| bleed loop phase margin | ≥ 50° | 76.9 | 78.6 | 74.9 | bleedloop |
+| start-up to 1 °C, -20 / 85 °C | ≤ 50 µs | 35.0 / 35.0 | 40.0 / 35.0 | 35.0 / 30.0 | startup |
+| supply current, 3.0 V, 27 °C | ≤ 80 µA | 50.2 | | | idd |
+| four-state spread over one state, 37 °C, 30 seeds | ≤ 0.5 | 0.37 (20.9 / 57.1 mV) | | | mismatch |
+| model against transistors | ≤ 2.4 mV | not built | | | model |
+| sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack ≥ 0 | not built | | | seq, flow |
+| two-point trim error (stretch, 37 and 85 °C) | ≤ 1.0 °C | 0.96 | 0.95 | 0.96 | sweep |
+| supply rejection at 100 kHz (stretch), 37 °C | ≥ 30 dB | 31.8 | 29.1 | 35.4 | psr |
+
+Rows of our own, from the design review:
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| start-up leg residual, 85 °C | ≤ 1 nA | 0.09 pA | 0.04 pA | 0.24 pA | startup |
+| VREG change, 2.7 to 3.6 V, 37 °C | ≤ 2.5 mV | 0.52 | 0.49 | 0.57 | supply |
+| trim step, smallest to largest of 63 | 1.5 to 2.5 mV | 1.990 to 1.992 | 1.986 to 1.989 | 1.993 to 1.994 | trim |
+| trim range from code 32, up / down | ≥ 7.75 / 7.5 °C | 7.96 / 7.71 | 7.95 / 7.70 | 7.97 / 7.72 | trim |
+| error of each die after its own trim, 30 seeds | ≤ 2.0 °C | worst 1.41 | | | trimmed_mismatch |
+| slope of each trimmed die, 30 seeds | 7.8 to 8.2 mV/°C | 7.91 to 8.16 | | | trimmed_mismatch |
+
+The 30 seeds of the mismatch run need trim codes 9 to 49 at 37 °C, all within the
+range. A single chop state lies up to 134 mV from the four-state mean among them
+(57 mV sigma), which the ADC's input range must accept. The two-point trim and the
+supply rejection are stretch rows. Rejection misses 30 dB at slow_cold, and it is
+on the list of open items.
+
+## Tools
+
+The project needs `signoff`, the project's sign-off command, installed on the
+machine (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failing item is on the list of open
+items, `signoff/pending`, which CI prints. It also needs ngspice 45 and the IHP
+SG13G2 kit under `$PDK_ROOT`, which the sign-off command loads itself. Python
+packages are installed by the Makefile from `requirements.txt`.
+
+## Use
+
+    make sweep    # the whole circuit at tt over temperature: four-state curves and trimmed error
+    make test     # pytest, then signoff run on signoff/betrim.toml, as CI does
+
+`make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make plots`
+remakes the two plots in `doc/plots/` from runs at tt.
+
+![four-state curves](doc/plots/four_state_curves.png)
+![start-up](doc/plots/startup.png)
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one leaf block a file, and the levels sensor.spice and betrim.spice |
+| bench/ | ngspice decks, the pins and ADC load they share, and the measurement scripts |
+| trim/ | the one-point trim procedure |
+| signoff/ | the configuration, the locked limits (a copy) and the open items |
+| tests/ | pytest tests, with cases/ and faults/ |
+| doc/ | design review, design notes, plots |
