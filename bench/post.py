@@ -12,11 +12,15 @@ SUPPLY_LEVELS = (2.7, 3.0, 3.3, 3.6)
 STATES_PER_LEVEL = 5
 
 
+def startup_readings(time, positive, negative):
+    """Times and values of the four-state reading, updated after every state from the fourth on."""
+    readings = four_state_means(state_outputs(time, positive, negative, STARTUP_STATES))
+    return sample_times(len(readings), first=4), readings
+
+
 def startup(time, positive, negative):
-    """settle_us: when the four-state reading, updated after every state from the fourth on, stays within 1 C."""
-    outputs = state_outputs(time, positive, negative, STARTUP_STATES)
-    readings = four_state_means(outputs)
-    times = sample_times(len(readings), first=4)
+    """settle_us: when the four-state reading stays within 1 C of its final value."""
+    times, readings = startup_readings(time, positive, negative)
     settled = settle_time(times, readings, DEGC_TOLERANCE * SLOPE_V_PER_DEGC)
     return {"settle_us": settled * 1e6, "final_mv": readings[-1] * 1e3}
 

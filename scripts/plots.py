@@ -4,7 +4,8 @@ from pathlib import Path
 
 import matplotlib.pyplot as plt
 
-from bench.measure import four_state_means, read_wrdata, sample_times, state_outputs
+from bench.measure import read_wrdata
+from bench.post import startup_readings
 
 PLOTS = Path(__file__).resolve().parent.parent / "doc" / "plots"
 
@@ -39,8 +40,8 @@ def startup(folder):
     axes.plot([t * 1e6 for t in time], supply, label="VDD", linewidth=0.8)
     axes.plot([t * 1e6 for t in time], regulated, label="VREG", linewidth=0.8)
     axes.plot([t * 1e6 for t in time], [p - n for p, n in zip(positive, negative)], label="VOUTP - VOUTN on the ADC", linewidth=0.8)
-    readings = four_state_means(state_outputs(time, positive, negative, 20))
-    axes.plot([t * 1e6 for t in sample_times(len(readings), first=4)], readings, "ko", markersize=3, label="four-state reading")
+    times, readings = startup_readings(time, positive, negative)
+    axes.plot([t * 1e6 for t in times], readings, "ko", markersize=3, label="four-state reading")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
     axes.grid(alpha=0.3)
