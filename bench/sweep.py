@@ -6,11 +6,10 @@ from pathlib import Path
 
 from bench.measure import (MeasureError, four_state_means, one_point_errors, read_wrdata, slope, state_outputs,
                            two_point_errors, worst)
-from trim import NOMINAL_CODE, TrimError, trim_code
+from trim import NOMINAL_CODE, TRIM_DEGC, TrimError, trim_code
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-20, -10, 0, 10, 20, 30, 37, 40, 50, 60, 70, 80, 85)
-TRIM_DEGC = 37
 STATE_NAMES = ("01", "11", "10", "00")
 RUN_SECONDS = 25e-6
 SPICE_TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"

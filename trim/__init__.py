@@ -2,7 +2,7 @@ import math
 
 SLOPE_V_PER_DEGC = 8.0e-3
 OFFSET_DEGC = 30.0
-TRIM_DEGC = 37.0
+TRIM_DEGC = 37
 LSB_V = 2.0e-3
 NOMINAL_CODE = 32
 CODES = range(64)
