@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note gives a failure met while designing, its cause and the fix. Figures are
-from schematic simulation at the corner named.
+Each note gives a failure met while designing, its cause and the fix. Every figure
+is from schematic simulation at the corner named. Figures of a single block come from
+block decks run while that block was designed, which are not kept in the repository.
+Figures of the whole circuit name the bench of ``signoff/betrim.toml`` that made them.
 
 Regulator
 ---------
