@@ -39,7 +39,8 @@ Xshift_trim5 TRIM5 T5 T5B DVDD VREG 0 level_shifter
 
 * CORE
 * The nets between ptat_core and core_bias (VBP VBPC VBNC here) must match their subcircuits at join.
-Xcore VREG 0 C0 C0B C1 C1B VBP VBPC VBNC VOUTP IBL ptat_core
+Xdriver C1 C1B S1 S1B VREG 0 chop_driver
+Xcore VREG 0 C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VOUTP IBL ptat_core
 Xbias VREG 0 VBP VBPC VBNC core_bias
 
 * OUTPUT

@@ -7,7 +7,7 @@ XMN1 IBL IBL VSS VSS sg13_hv_nmos w=16u l=4u ng=16 as=5.44p ad=5.44p ps=42.88u p
 XMN2 VBP IBL VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/16 copy, about 0.29 uA
 XMP1 VBP VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 VCN VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN3 VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, leaves 0.22 to 0.25 V on the sink devices
+XMN3 VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, leaves about 0.39 V on the long sink devices
 
 * DIVIDER
 XRB1 VREG NB1 VSS bleed_string
@@ -44,16 +44,16 @@ XRA7 NA6 NA7 VSS bleed_string
 XRA8 NA7 VSS VSS bleed_string
 
 * OTA
-XMP3 TAIL VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP4 DA VDIV TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS pair, the inputs sit at 0.6 V
-XMP5 DB FBI TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN4 DA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN5 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN6 GATE DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN7 DM DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP6 DM DM VREG VREG sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMP7 GATE DM VREG VREG sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output swings to 1.5 V for the follower gate
-XC1 GATE VSS cap_cmim w=14u l=14u $ dominant pole, about 0.3 pF
+XMP3 TAIL VBP VREG VREG sg13_hv_pmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ 4 copies of XMP1, about 1.2 uA of tail
+XMP4 DA VDIV TAIL TAIL sg13_hv_pmos w=20u l=5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ PMOS pair in weak inversion, 100 um2 each for 0.64 mV of sigma(Vos)
+XMP5 DB FBI TAIL TAIL sg13_hv_pmos w=20u l=5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ the inputs sit at 0.6 V, the drains 0.26 V or more below TAIL
+XMN4 DA DA VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ long loads in strong inversion, so their offset counts little at the input
+XMN5 DB DB VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN6 GATE DA VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN7 DM DB VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMP6 DM DM VREG VREG sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong inversion, so its offset counts a fifth at the input
+XMP7 GATE DM VREG VREG sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output swings to 1.9 V for the follower gate
+XC1 GATE VSS cap_cmim w=36u l=36u $ dominant pole, about 1.9 pF, unity gain near 0.47 MHz below the load poles
 XC2 GATE VSS cparasitic c=5f $ estimated wire load
 
 * R0 BRANCH
@@ -82,18 +82,18 @@ XR0_20 NR19 VSS VSS rhigh w=2u l=16u
 XC3 FBO VSS cparasitic c=10f $ estimated wire load
 
 * FOLD MIRROR
-XMP8 FOLD FOLD VREG VREG sg13_hv_pmos w=32u l=8u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ 16 units of 2u/8u, vdsat about 0.2 V
-XMP9 SUM FOLD VREG VREG sg13_hv_pmos w=32u l=8u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u $ base copy, 1:1
-XMP10 NDR FOLD VREG VREG sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1/16 copy feeds the DAC reference
-XMN9 NDR NDR VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN10 VBD NDR VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP8 FOLD FOLD VREG VREG sg13_hv_pmos w=16u l=24u ng=8 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 8 units of 2u/24u, Vov about 0.4 V so that the 1:1 copy matches to 0.13 %
+XMP9 SUM FOLD VREG VREG sg13_hv_pmos w=16u l=24u ng=8 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ base copy, 1:1
+XMP10 NDR FOLD VREG VREG sg13_hv_pmos w=1u l=24u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/16 copy feeds the DAC reference
+XMN9 NDR NDR VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so the DAC reference copies in strong inversion
+XMN10 VBD NDR VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC4 FOLD VSS cparasitic c=5f $ estimated wire load
 
 * SINK MIRROR
 XMN11 SUM VCN NI VSS sg13_hv_nmos w=20u l=4u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ low-voltage cascode
-XMN12 NI SUM VSS VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ 8 units of 5u/8u
+XMN12 NI SUM VSS VSS sg13_hv_nmos w=20u l=32u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ 4 units of 5u/32u, long for matching, Vds about 0.39 V
 XMN13 VOUTP VCN NO VSS sg13_hv_nmos w=40u l=4u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ rout above 600 MOhm at every corner
-XMN14 NO SUM VSS VSS sg13_hv_nmos w=80u l=8u ng=16 as=27.2p ad=27.2p ps=170.88u pd=170.88u $ 16 units, so Ibleed is twice the sum
+XMN14 NO SUM VSS VSS sg13_hv_nmos w=40u l=32u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ 8 units, so Ibleed is twice the sum
 XC5 SUM VSS cparasitic c=10f $ estimated wire load
 
 * TRIM DAC

@@ -33,9 +33,11 @@ XPR VBPC VBPC replica VREG sg13_hv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u
 * START-UP
 * The leg pulls VBP down until VBNC, the last bias to form, is up.
 * Sensing VBP instead releases the leg before VBNC has formed, and the core then stays off.
-XPI1 kick VBNC pullup VREG sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so kick sits within 0.1 mV of VSS once running
-XPI2 pullup VBNC VREG VREG sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNI kick VBNC VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* With the core off, leakage floats VBNC up to about 0.9 V at ss and 85 C, so the inverter switches
+* at 1.34 to 1.41 V, midway to the 1.83 to 1.94 V of a running core.
+XPI1 kick VBNC pullup VREG sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPI2 pullup VBNC VREG VREG sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNI kick VBNC VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, kick below 15 mV once running, 80 nA at most
 XNS VBP kick VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ start-up leg, below 1 pA once running
 
 .ends core_bias

@@ -31,7 +31,7 @@ XRO23 rout22 rout23 VSS rhigh w=2u l=16u
 XRO24 rout23 VSS VSS rhigh w=2u l=16u
 
 * VOUTN DIVIDER
-* 72 RU over 20 RU: 0.2174 of VREG, 2.2 uA, 188 kOhm seen by the ADC
+* 73 RU over 20 RU: 0.2151 of VREG, 2.2 uA, 189 kOhm seen by the ADC
 XRD1 VREG div1 VSS rhigh w=2u l=16u
 XRD2 div1 div2 VSS rhigh w=2u l=16u
 XRD3 div2 div3 VSS rhigh w=2u l=16u
@@ -103,7 +103,8 @@ XRD68 div67 div68 VSS rhigh w=2u l=16u
 XRD69 div68 div69 VSS rhigh w=2u l=16u
 XRD70 div69 div70 VSS rhigh w=2u l=16u
 XRD71 div70 div71 VSS rhigh w=2u l=16u
-XRD72 div71 VOUTN VSS rhigh w=2u l=16u
+XRD72 div71 div72 VSS rhigh w=2u l=16u
+XRDC div72 VOUTN VSS rhigh w=2u l=16u $ 73rd RU centres the nominal die on code 32 at tt
 XRD73 VOUTN div73 VSS rhigh w=2u l=16u
 XRD74 div73 div74 VSS rhigh w=2u l=16u
 XRD75 div74 div75 VSS rhigh w=2u l=16u

@@ -1,6 +1,6 @@
 * Betrim PTAT core
 
-.subckt ptat_core VREG VSS C0 C0B C1 C1B VBP VBPC VBNC IOUT IBL
+.subckt ptat_core VREG VSS C0 C0B C1 C1B S1 S1B VBPO VBP VBPC VBNC IOUT IBL
 
 * 1X ARRAY
 * Units are separate instances because the PDK draws the area of every instance on its own.
@@ -461,16 +461,12 @@ XRP15 rptat4_2 rptat4_3 VSS rhigh w=2u l=16u
 XRP16 rptat4_3 z VSS rhigh w=2u l=16u
 
 * LEG SOURCE SWITCHES
-* These carry the branch current into X and Y, so the NMOS half is wide and I*Ron stays below 0.2 mV.
-* The PMOS half hardly conducts at Vbe levels.
-XSNPX legp_source C1B x VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XSPPX legp_source C1 x VREG sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNQY legq_source C1B y VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XSPQY legq_source C1 y VREG sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNPY legp_source C1 y VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XSPPY legp_source C1B y VREG sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSNQX legq_source C1 x VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XSPQX legq_source C1B x VREG sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NMOS alone, because a PMOS half hardly conducts at Vbe levels. S1 and S1B overlap at each edge, so a leg
+* source is never left open and VBP holds through the CHOP1 edge.
+XSNPX legp_source S1B x VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ small for little charge injection, Ron mismatch about 10 uV of X - Y
+XSNQY legq_source S1B y VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSNPY legp_source S1 y VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSNQX legq_source S1 x VSS sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * FLOATING LEGS
 XNLP legp_middle vbn legp_source VSS sg13_hv_nmos w=20u l=3u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ dVgs sigma about 1.3 mV sets the one-state spread
@@ -479,18 +475,21 @@ XNCP legp_drain VBNC legp_middle VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.7
 XNCQ legq_drain VBNC legq_middle VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * LEG DRAIN SWITCHES
+* VBPO is the loop's output and VBP the mirror gate line. The level above joins them, and the
+* loop bench opens the pair. The PMOS halves take S1 and S1B, so both halves of both switches are off
+* while the sources overlap. Otherwise vbn and VBPO short for a few ns and VBP loses tens of mV.
 XSNPA legp_drain C1B vbn VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSPPA legp_drain C1 vbn VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XSNQB legq_drain C1B VBP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSPQB legq_drain C1 VBP VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XSNPB legp_drain C1 VBP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSPPB legp_drain C1B VBP VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSPPA legp_drain S1 vbn VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSNQB legq_drain C1B VBPO VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSPQB legq_drain S1 VBPO VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSNPB legp_drain C1 VBPO VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSPPB legp_drain S1B VBPO VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XSNQA legq_drain C1 vbn VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSPQA legq_drain C1B vbn VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSPQA legq_drain S1B vbn VREG sg13_hv_pmos w=10u l=0.4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS CASCODES
 XPCA vbn VBPC mirror_a VREG sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ vdsat 0.16 V at slow_cold, 0.29 V at fast_hot
-XPCB VBP VBPC mirror_b VREG sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XPCB VBPO VBPC mirror_b VREG sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * MIRROR SWITCHES
 XSN1A mirror1 C0B mirror_a VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -515,14 +514,5 @@ XPBLEED copy_bleed VBP VREG VREG sg13_hv_pmos w=40u l=8u ng=4 as=10.6p ad=7.6p p
 XPBLEEDC IBL VBPC copy_bleed VREG sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * The bias copy has no cascode because VBNC comes within 0.5 V of VREG at fast_hot.
 XPBIAS VBNC VBP VREG VREG sg13_hv_pmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-
-* WIRING
-XCWX x VSS cparasitic c=100f $ estimated wire load, 1x array
-XCWY y VSS cparasitic c=100f $ estimated wire load
-XCWZ z VSS cparasitic c=100f $ estimated wire load, 8x array
-XCWVBN vbn VSS cparasitic c=50f $ estimated wire load
-XCWVBP VBP VSS cparasitic c=50f $ estimated wire load
-XCWVBPC VBPC VSS cparasitic c=50f $ estimated wire load
-XCWVBNC VBNC VSS cparasitic c=50f $ estimated wire load
 
 .ends ptat_core

@@ -27,8 +27,10 @@ XM4 gate mirror VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMP VREG gate VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ short for a small gate pole, 12 mV dropout at 85 uA, slow_cold
 
 * COMPENSATION
-XRZ gate zero VSS rsil w=0.5u l=100u b=11 $ serpentine, about 16.5 kOhm, zero near the crossover
-XCC zero VREG cap_cmim w=19u l=19u $ 0.54 pF
+* Rz sits on the VREG side of Cc. Its rsil has 0.23 pF to the substrate, which on the pass gate holds the
+* gate towards VSS rather than VDD and costs 2.7 dB of supply rejection at 100 kHz.
+XRZ VREG zero VSS rsil w=0.5u l=100u b=23 $ serpentine, about 33 kOhm, twice 1/gm of the pass device with the divider alone
+XCC zero gate cap_cmim w=19u l=19u $ 0.54 pF
 XCB VREG VSS cap_cmim w=30u l=30u $ 1.35 pF, more lowers the output pole
 * Cff cancels the pole of the 240 kOhm tap with the pair's gate. Without it the phase margin drops by about 20 deg.
 XCF VREG FBO cap_cmim w=12u l=12u $ 0.22 pF

@@ -13,7 +13,9 @@ XLS6 TRIM4 T4 T4B DVDD VREG VSS level_shifter
 XLS7 TRIM5 T5 T5B DVDD VREG VSS level_shifter
 
 * CORE
-XCORE VREG VSS C0 C0B C1 C1B VBP VBPC VBNC VOUTP IBL ptat_core
+* The core's loop closes here, at its port pair VBPO and VBP.
+XDRV C1 C1B S1 S1B VREG VSS chop_driver
+XCORE VREG VSS C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VOUTP IBL ptat_core
 XBIAS VREG VSS VBP VBPC VBNC core_bias
 
 * BLEED
