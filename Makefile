@@ -2,34 +2,59 @@ CONFIG := signoff/betrim.toml
 CORNER := tt
 PYTHON := python3
 SIM_FOLDER := build/signoff/betrim.sim
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+DUMMIES := rows
 
-.PHONY: setup test unit signoff sweep plots clean
+.PHONY: setup test unit layout extracted layout-plot signoff sweep plots crossings clean
 
 setup:
-	@for tool in ngspice signoff patch; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice signoff patch klayout; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2"; exit 1; }
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
-test: setup unit signoff
+test: setup unit extracted signoff
 
 unit:
 	$(PYTHON) -m pytest -q
 
+# The drawn core. DUMMIES is ring, rows or none.
+layout:
+	PTAT_CORE_DUMMIES=$(DUMMIES) $(KLAYOUT) layout/ptat_core.py
+
+# Extraction loses the instances' selft=0, and with self-heating on the unbiased dummies stall the
+# operating point at fast_hot, so the extracted netlist gets it back.
+extracted: layout
+	signoff extract -D core_netlist= signoff/ptat_core.toml ptat_core
+	$(PYTHON) layout/keep_selft.py build/extracted/ptat_core.spice build/extracted/ptat_core.selft0.spice
+
+layout-plot: layout
+	$(KLAYOUT) layout/plot_layout.py
+
+# Both configurations side by side, each with its own log, then both verdicts.
 signoff:
 	@echo "signoff/pending:" && cat signoff/pending
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@signoff run signoff/ptat_core.toml > build/ptat_core.signoff.log 2>&1; echo $$? > build/ptat_core.signoff.rc & \
+	signoff run signoff/betrim.toml > build/betrim.signoff.log 2>&1; echo $$? > build/betrim.signoff.rc; wait
+	@cat build/ptat_core.signoff.log build/betrim.signoff.log
+	@test "$$(cat build/ptat_core.signoff.rc)" = 0 && test "$$(cat build/betrim.signoff.rc)" = 0
 
 # Main job: the whole circuit at typical over temperature, four states, trimmed at 37 C.
-sweep: setup
+sweep: setup extracted
 	signoff sim $(CONFIG) sweep --corner $(CORNER)
 	@cat $(SIM_FOLDER).sweep/spec/sweep/$(CORNER)/sweep_curves.txt
 
 # One bench at one corner while designing: make bench-idd CORNER=slow_cold
-bench-%:
+bench-%: extracted
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-plots: setup
+plots: setup extracted layout-plot
 	signoff sim $(CONFIG) sweep startup --corner tt
 	MPLBACKEND=Agg PYTHONPATH=. $(PYTHON) scripts/plots.py $(SIM_FOLDER).sweep+startup/spec
+
+# Each block's shortest bench at the corner crossings, outside CI (crossings/).
+crossings: setup extracted
+	$(PYTHON) scripts/crossings.py 3
 
 clean:
 	rm -rf build

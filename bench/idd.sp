@@ -6,7 +6,7 @@
 Vsup vdd_src 0 {vdd}
 Vref vref_src 0 1.2
 
-.tran 10n 25u
+.tran 50n 25u
 .meas tran idd_amps avg i(Vsup) from=5u to=25u
 .meas tran idd_ua param='-idd_amps*1e6'
 .end

@@ -87,6 +87,29 @@ def settle_time(times, readings, tolerance, held=4):
     return times[first]
 
 
+def settle_after(time, values, start, end, tolerance):
+    """Time after start from which values stay within tolerance of their value at end.
+
+    Also gives the peak excursion from that final value over the same window, with its sign.
+    """
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"no waveform from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    final = sample(time, values, end)
+    window = [(start, sample(time, values, start))]
+    window += [(at, value) for at, value in zip(time, values) if start < at < end]
+    window.append((end, final))
+    peak = max((value - final for _, value in window), key=abs)
+    settled = start
+    for (at, value), (next_at, next_value) in zip(reversed(window[:-1]), reversed(window[1:])):
+        if abs(value - final) > tolerance:
+            # Crossing of the tolerance band between the last point outside it and the next one.
+            outside, inside = abs(value - final), abs(next_value - final)
+            share = (outside - tolerance) / (outside - inside) if outside != inside else 1.0
+            settled = at + share * (next_at - at)
+            break
+    return settled - start, peak
+
+
 def worst(values):
     """The value furthest from zero, with its sign."""
     if not values:

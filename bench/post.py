@@ -3,13 +3,15 @@ import os
 import sys
 from pathlib import Path
 
-from bench.measure import (DEGC_TOLERANCE, MeasureError, four_state_means, read_wrdata, sample, sample_times,
-                           settle_time, state_outputs)
-from trim import SLOPE_V_PER_DEGC
+from bench.measure import (DEGC_TOLERANCE, STATE_SECONDS, MeasureError, four_state_means, read_wrdata, sample,
+                           sample_times, settle_after, settle_time, state_outputs)
+from trim import SLOPE_V_PER_DEGC, reading_degc
 
 STARTUP_STATES = 20
 SUPPLY_LEVELS = (2.7, 3.0, 3.3, 3.6)
 STATES_PER_LEVEL = 5
+CHOP_EDGES = 4
+SETTLE_DEGC = 0.1
 
 
 def startup_readings(time, positive, negative):
@@ -18,11 +20,13 @@ def startup_readings(time, positive, negative):
     return sample_times(len(readings), first=4), readings
 
 
-def startup(time, positive, negative):
-    """settle_us: when the four-state reading stays within 1 C of its final value."""
+def startup(time, positive, negative, degc):
+    """settle_us: when the four-state reading stays within 1 C of its final value, and how far that final
+    reading lies from the run's temperature, untrimmed, so that a core that never started cannot pass."""
     times, readings = startup_readings(time, positive, negative)
     settled = settle_time(times, readings, DEGC_TOLERANCE * SLOPE_V_PER_DEGC)
-    return {"settle_us": settled * 1e6, "final_mv": readings[-1] * 1e3}
+    return {"settle_us": settled * 1e6, "final_mv": readings[-1] * 1e3,
+            "final_error_degc": reading_degc(readings[-1]) - degc}
 
 
 def supply(time, positive, negative, regulated):
@@ -36,10 +40,22 @@ def supply(time, positive, negative, regulated):
             **{f"out_{int(level * 10)}_mv": value * 1e3 for level, value in zip(SUPPLY_LEVELS, outputs)}}
 
 
-def mismatch(time, positive, negative):
-    """one_state_mv (CHOP = 00, the fourth state after t = 0) and average_mv of the four, before trim."""
-    outputs = state_outputs(time, positive, negative, 4, first=2)
-    return {"one_state_mv": outputs[3] * 1e3, "average_mv": four_state_means(outputs)[0] * 1e3}
+def chopsettle(time, positive, gate, regulated):
+    """settle_us: worst time over the four chop edges until VOUTP stays within 0.1 C of its value at the
+    end of the state, with the peak excursions of VOUTP, VBP and VREG from their end-of-state values."""
+    settles, peaks = [], {"voutp": [], "vbp": [], "vreg": []}
+    for edge in range(1, CHOP_EDGES + 1):
+        start = edge * STATE_SECONDS
+        end = sample_times(1, first=edge + 1)[0]
+        settled, peak = settle_after(time, positive, start, end, SETTLE_DEGC * SLOPE_V_PER_DEGC)
+        settles.append(settled)
+        peaks["voutp"].append(peak)
+        peaks["vbp"].append(settle_after(time, gate, start, end, SETTLE_DEGC * SLOPE_V_PER_DEGC)[1])
+        peaks["vreg"].append(settle_after(time, regulated, start, end, SETTLE_DEGC * SLOPE_V_PER_DEGC)[1])
+    figures = {"settle_us": max(settles) * 1e6}
+    figures.update({f"settle_edge{edge}_us": value * 1e6 for edge, value in enumerate(settles, 1)})
+    figures.update({f"{name}_peak_mv": max(values, key=abs) * 1e3 for name, values in peaks.items()})
+    return figures
 
 
 def trim(text):
@@ -64,7 +80,18 @@ def trim(text):
             "range_down_degc": (outputs[32] - outputs[63]) / SLOPE_V_PER_DEGC}
 
 
-BENCHES = {"startup": (startup, 2), "supply": (supply, 3), "mismatch": (mismatch, 2), "trim": (trim, 0)}
+BENCHES = {"startup": (startup, 2), "supply": (supply, 3), "chopsettle": (chopsettle, 3),
+           "trim": (trim, 0)}
+
+
+def run_temperature(bench):
+    """The run's temperature for the benches that need it, from signoff's environment."""
+    if bench != "startup":
+        return ()
+    try:
+        return (float(os.environ["SIGNOFF_TEMP"]),)
+    except (KeyError, ValueError):
+        raise MeasureError(f"SIGNOFF_TEMP is {os.environ.get('SIGNOFF_TEMP')!r}, not a temperature") from None
 
 
 def main(argv):
@@ -76,7 +103,7 @@ def main(argv):
     try:
         if vectors:
             time, values = read_wrdata(folder / f"{argv[0]}.dat", vectors)
-            figures = function(time, *values)
+            figures = function(time, *values, *run_temperature(argv[0]))
         elif (folder / "run.log").is_file():
             figures = function((folder / "run.log").read_text(errors="replace"))
         else:

@@ -6,12 +6,12 @@ from pathlib import Path
 
 from bench.measure import (MeasureError, four_state_means, one_point_errors, read_wrdata, slope, state_outputs,
                            two_point_errors, worst)
-from trim import NOMINAL_CODE, TRIM_DEGC, TrimError, trim_code
+from trim import LSB_V, NOMINAL_CODE, TRIM_DEGC, TrimError, nominal_output, trim_code
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-20, -10, 0, 10, 20, 30, 37, 40, 50, 60, 70, 80, 85)
-STATE_NAMES = ("01", "11", "10", "00")
-RUN_SECONDS = 25e-6
+STATE_NAMES = ("00", "01", "11", "10")
+RUN_SECONDS = 20e-6
 SPICE_TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                            r"Unable to open|no such command|is not a valid", re.M)
 
@@ -34,7 +34,7 @@ Vref vref_src 0 1.2
 .control
 foreach degc {loop}
   option temp=$degc
-  tran 10n {RUN_SECONDS * 1e6:g}u
+  tran 50n {RUN_SECONDS * 1e6:g}u
   wrdata code{code}_{{$degc}}.dat v(capp) v(capn)
   destroy all
 end
@@ -56,7 +56,7 @@ def simulate(folder, code, temperatures):
     outputs = {}
     for degc in temperatures:
         time, (positive, negative) = read_wrdata(folder / f"code{code}_{degc}.dat", 2)
-        outputs[degc] = state_outputs(time, positive, negative, 4, first=2)
+        outputs[degc] = state_outputs(time, positive, negative, 4)
     return outputs
 
 
@@ -80,7 +80,8 @@ def main(argv=()):
         print(f"error: the temperatures must hold {TRIM_DEGC} C and one above it", file=sys.stderr)
         return 2
     try:
-        reading = four_state_means(simulate(folder, NOMINAL_CODE, [TRIM_DEGC])[TRIM_DEGC])[0]
+        untrimmed = simulate(folder, NOMINAL_CODE, [TRIM_DEGC])[TRIM_DEGC]
+        reading = four_state_means(untrimmed)[0]
         print(f"reading at {TRIM_DEGC} C and code {NOMINAL_CODE}: {reading * 1e3:.2f} mV")
         code = trim_code(reading, NOMINAL_CODE)
         outputs = simulate(folder, code, temperatures)
@@ -97,6 +98,9 @@ def main(argv=()):
     rows += [f"{degc}," + ",".join(f"{volts:.6f}" for volts in states) + f",{mean:.6f},{error:.4f}"
              for (degc, states), mean, error in zip(outputs.items(), means, errors)]
     (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+    print(f"one_state_mv = {untrimmed[STATE_NAMES.index('00')] * 1e3:.4f}")
+    print(f"average_mv = {reading * 1e3:.4f}")
+    print(f"untrimmed_steps = {(reading - nominal_output(TRIM_DEGC)) / LSB_V:.4f}")
     print(f"trim_code = {code}")
     print(f"err_worst_degc = {worst(errors):.4f}")
     print(f"err_max_degc = {abs(worst(errors)):.4f}")

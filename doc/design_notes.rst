@@ -2,9 +2,11 @@ Design notes
 ============
 
 Each note gives a failure met while designing, its cause and the fix. Every figure
-is from schematic simulation at the corner named. Figures of a single block come from
-block decks run while that block was designed, which are not kept in the repository.
-Figures of the whole circuit name the bench of ``signoff/betrim.toml`` that made them.
+is from schematic simulation at the corner named, unless the note says extracted.
+Figures of a single block come from block decks run while that block was designed,
+which are not kept in the repository. Figures of the whole circuit name the bench of
+``signoff/betrim.toml`` or ``signoff/ptat_core.toml`` that made them, run with
+``signoff sim CONFIG BENCH --corner CORNER``.
 
 Regulator
 ---------
@@ -33,6 +35,34 @@ Crossover spread of 3.3 MHz at slow_cold to 6.2 MHz at fast_hot
   1.8 uA). Cc is sized at fast_hot. A constant-gm bias would narrow the spread but
   needs a start-up of its own, so it was left for later.
 
+Phase margin of 55 to 58 deg with the divider alone
+  With only its own divider as load (2.6 uA, before the core starts) the pass device
+  has about 60 uS, so the output pole near 6 MHz sits close to the 2.8 MHz crossover.
+  The 16.5 kOhm zero resistor equalled 1/gm of the pass device and gave no lead. Rz is
+  now 33 kOhm and sits on the VREG side of Cc. The regloop_light bench gives 65.5,
+  66.4 and 67.3 deg at tt, slow_cold and fast_hot, and regloop with the sensor load
+  106, 102 and 112 deg. A block deck with an added ideal 3 pF on VREG, which is how the
+  37 deg of the design review's block deck is reproduced, gives 45 to 47.5 deg. We do
+  not hold that case, because the sensor never hangs its capacitance on VREG without
+  its dividers' 2.1 to 4.5 uA, and a block deck with the core held off gave 77.5 to
+  78 deg.
+
+Supply rejection lost with a longer Rz on the pass gate
+  A 33 kOhm rsil between the pass gate and Cc cut the rejection at slow_cold from 29.1
+  to 27.9 dB, because its 0.23 pF to the substrate holds the gate towards VSS rather
+  than VDD. With Rz on the VREG side of Cc the psr bench gives 30.6 dB at slow_cold,
+  33.4 dB at tt and 37.1 dB at fast_hot.
+
+Loop gain flattening near 0 dB with Rz of 40 to 50 kOhm
+  With the sensor load at fast_hot the gain above the zero levels off at gm1 x Rz. At
+  50 kOhm the crossover jumped to 24 MHz and the margin fell to 50.7 deg, so Rz stays at
+  33 kOhm, where the plateau lies 2 to 3 dB below 0 dB.
+
+Bias resistor fed from VREG
+  Feeding most of the bias resistor from VREG, so that the bias would not follow VDD,
+  left the loaded operating point failing at slow_cold and in a false state at tt
+  (VREG at 3.0 V, pass gate at 0 V). That change was dropped.
+
 Bleed and trim DAC
 ------------------
 
@@ -60,6 +90,25 @@ Bleed loop operating point failing at slow_cold
   With the regulator in the loop bench, ngspice found a singular matrix, gmin and
   source stepping failed, and the transient fallback ran for minutes through the
   1 GH loop-break inductor. A nodeset on VREG, FBO and FBI lets it converge.
+
+Untrimmed spread dominated by the bleed's MOS mismatch
+  A DC study of the whole circuit at tt and 37 C over 30 seeds, with the kit's
+  mismatch switched off device by device, gave 26.2 mV of sigma for the four-state
+  reading at code 32, with 12.9 mV from the bleed's MOS devices. The trim range
+  (about 62 mV either way) then holds 3 sigma with no step to spare. A block deck of
+  the bleed alone (ideal VREG, IBL and VOUTP, 30 seeds, sigma of Ibleed in mV of
+  output) named the parts: OTA loads 10.7 mV, sink mirror 9.6, OTA pair 5.6, fold 4.2,
+  DAC 1.8 and resistors 2.3, 14.9 mV in all. The OTA ran at 0.29 uA with every device
+  in weak inversion, so its loads counted at the input as much as its pair, and the
+  mirrors ran at low overdrive. The OTA now has 1.2 uA of tail, a 20 um / 5 um pair in
+  weak inversion and 18 um long loads in strong inversion; the fold units are
+  2 um / 24 um, the sink units 5 um / 32 um and the DAC reference copies long. The
+  same deck gives 4.4 mV in all (3.1 mV of it from the sink). The larger gates and
+  the faster pair moved the loop's poles: with C1 at 0.3 pF the margin fell to 55 deg,
+  so C1 is 1.9 pF, and the deck gives 64 to 66 deg at 0.44 to 0.50 MHz over the
+  corners, against 76 to 78 deg at 1 MHz before. The sink still keeps its current
+  within 0.02 % down to 0.42 V at slow_cold and -20 C. The cascode diode is now
+  0.5 um / 20 um, so the long sink devices keep 0.39 V.
 
 PTAT core and core bias
 -----------------------
@@ -94,6 +143,33 @@ Cascoded bias copy out of compliance at fast_hot
 Slow start-up with 80 um / 8 um mirror devices
   VBP carried about 14 pF, and the core was still 16 mV off 15 us after the ramp. The
   mirror devices are 40 um / 8 um, and the core settles within 0.2 mV by 15 us.
+
+Settling of 4.4 to 4.6 us after CHOP1 edges at slow_cold
+  The chopsettle bench (fixed 2 pF on VOUTP, settling to 0.8 mV) gave 4.38 us at
+  slow_cold and -20 C on the first cut. At each CHOP1 edge the level shifter pulls one
+  output down fast and lets the other rise through its weak PMOS, so both leg-source
+  switches were off for tens of ns. Inverting the two outputs (chop_driver) gives source
+  gates that overlap, but with the 40 um switches the fast gate edges drew their charge
+  from VREG (118 mV dip) and injected up to 90 mV into X and Y, and the settling grew to
+  4.6 us. The drain switches' PMOS halves, driven by C1 and C1B, were both on during the
+  edge and shorted vbn to VBPO, which pulled VBP down by tens of mV. Each kick decays
+  with the core loop's own time constant (about 0.6 us, from its 265 kHz crossover) and
+  then through Rout and the ADC capacitor. The fix has three parts. The source switches
+  are NMOS only and 10 um wide, which cuts their charge by four. The drain switches'
+  PMOS halves take S1 and S1B, so both halves of both drain switches are off while the
+  sources overlap. At slow_cold and -20 C the new gate is up 5 ns after the edge and the
+  old one falls between 6 and 12 ns, so the two overlap for a few ns. The
+  worst edge is now 2.8 us (slow_cold, 85 C), and 0 to 2.5 us elsewhere (schematic).
+  Faster drain drivers, and drain switches that overlap, both gave longer settling.
+
+Core that stayed off at slow_cold and 85 C
+  With the cleaner CHOP1 edges the startup bench read -523 mV at slow_cold and 85 C. The
+  core never started, and settle_us still passed, because a dead output settles at
+  once. With the core off, leakage floats VBNC to about 0.9 V at ss and 85 C, above the
+  1.0 V switching point of the start-up inverter, so the start-up leg stayed off. The
+  first cut started there only because its switch edges kicked the core. The inverter
+  now switches at 1.34 to 1.41 V over the corners, and the startup bench holds the final
+  untrimmed reading within 8 C of the run's temperature (row startup_reading).
 
 Whole circuit
 -------------

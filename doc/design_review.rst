@@ -4,10 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. They worked concrete cases through
 it by hand, and the plan was fixed before the blocks were designed. A second
-reading of the plan and the specification added cases 9 to 12. The table keeps the
-failing case, its severity, the fix, and the run that now covers it. Bench names are
-those of ``signoff/betrim.toml``, and a run at "every corner" means tt, slow_cold
-and fast_hot.
+reading of the plan and the specification, during the first cut, added cases A to
+D. A review of the plan for the drawn core, the model and the logic added cases 9 to
+15, of which 12 and 15 come with the model. Each table keeps the failing case, its
+severity, the fix, and the run that now covers it. Bench names are those of
+``signoff/betrim.toml`` and ``signoff/ptat_core.toml``, and a run at "every
+corner" means tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +71,7 @@ and fast_hot.
      - low
      - Budget corrected to about 51 uA.
      - idd at tt
-   * - 9
+   * - A
      - Array mismatch is proportional to absolute temperature, so the one-point
        trim leaves a slope error: a 3 sigma die (54 mV at 37 C) keeps 1.24 C at
        -20 C and 2.2 % of slope, and no bench trims a mismatched die.
@@ -78,9 +80,9 @@ and fast_hot.
        error and slope at -20, 37 and 85 C. Rptat is four strings of four RU
        and RU has four times the area, so the resistors add little slope error.
        The array is not enlarged yet.
-     - trimmed_mismatch (error_trimmed_mismatch, slope_trimmed_mismatch), 30 seeds
-       at tt
-   * - 10
+     - mismatch (error_trimmed_mismatch, slope_trimmed_mismatch), 30 seeds
+       at tt, extracted core
+   * - B
      - With Ibleed x Rout of 1.32 V a step of 0.13 % is 1.71 mV, not 2.0 mV, the
        range is -6.9 to +6.6 C, and the direction of the code is not stated.
      - medium
@@ -88,7 +90,7 @@ and fast_hot.
        the output, and the trim procedure counts that way.
      - trim (trim_step_min, trim_step_max, trim_range_up, trim_range_down) over
        all 64 codes at every corner; trim procedure tests
-   * - 11
+   * - C
      - The ADC's 2 pF capacitors were simulated as always connected. An ADC that
        connects an emptied capacitor only when sample_valid rises gets 2.1 tau and
        reads about 12 % low.
@@ -96,7 +98,7 @@ and fast_hot.
      - The ADC connects its emptied capacitors at each chop edge and samples at
        the end of the state. Every transient bench switches its capacitors so.
      - sweep, startup, supply, idd, mismatch, trim (bench/betrim_tb.spice)
-   * - 12
+   * - D
      - A sliding four-state average passes the startup row at 45 us, but a
        sequencer that flags only every fourth state gives its first good flagged
        reading at 60 us.

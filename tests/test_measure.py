@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from bench.measure import (MeasureError, four_state_means, one_point_errors, read_wrdata, sample, sample_times,
-                           settle_time, slope, state_outputs, two_point_errors, worst)
+                           settle_after, settle_time, slope, state_outputs, two_point_errors, worst)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -112,3 +112,43 @@ def test_two_point_leaves_bow():
     assert errors == pytest.approx([1.0, 0.0, 0.0], abs=1e-9)
     with pytest.raises(MeasureError):
         two_point_errors(temperatures, outputs, 37, 60)
+
+
+def exponential(start, final, step, tau, end, dt=1e-9):
+    """final + step x exp(-(t - start)/tau) after start, final - step before it, every dt."""
+    time = [index * dt for index in range(int(round(end / dt)) + 1)]
+    return time, [final + step * math.exp(-(t - start) / tau) if t >= start else final - step for t in time]
+
+
+@pytest.mark.parametrize("step", [0.05, -0.05])
+def test_settle_after_known_exponential(step):
+    # 50 mV decaying with 0.5 us settles to 0.8 mV after 0.5 us x ln(62.5) = 2.067 us, with its sign kept.
+    time, values = exponential(5e-6, 1.0, step, 0.5e-6, 10e-6)
+    settled, peak = settle_after(time, values, 5e-6, 10e-6 - 15e-9, 0.8e-3)
+    assert settled == pytest.approx(0.5e-6 * math.log(62.5), rel=2e-3)
+    assert peak == pytest.approx(step, rel=1e-3)
+
+
+def test_settle_after_counts_a_late_excursion():
+    # Settled at 1 us, then a 2 mV bump from 3.0 to 3.2 us: it settles only after the bump.
+    time = [index * 10e-9 for index in range(1001)]
+    values = [0.01 if t < 1e-6 else (0.002 if 3.0e-6 <= t <= 3.2e-6 else 0.0) for t in time]
+    settled, peak = settle_after(time, values, 0.0, 9e-6, 0.8e-3)
+    assert settled == pytest.approx(3.2e-6, abs=11e-9)
+    assert peak == pytest.approx(0.01)
+
+
+def test_settle_after_keeps_the_larger_excursion_in_both_orders():
+    time = [index * 10e-9 for index in range(1001)]
+    first = [0.003 if t < 1e-6 else (-0.005 if 2e-6 <= t < 3e-6 else 0.0) for t in time]
+    second = [-0.005 if t < 1e-6 else (0.003 if 2e-6 <= t < 3e-6 else 0.0) for t in time]
+    assert settle_after(time, first, 0.0, 9e-6, 0.8e-3)[1] == pytest.approx(-0.005)
+    assert settle_after(time, second, 0.0, 9e-6, 0.8e-3)[1] == pytest.approx(-0.005)
+
+
+def test_settle_after_outside_the_run_fails():
+    time, values = exponential(5e-6, 1.0, 0.05, 0.5e-6, 10e-6, dt=10e-9)
+    with pytest.raises(MeasureError):
+        settle_after(time, values, 5e-6, 11e-6, 0.8e-3)
+    with pytest.raises(MeasureError):
+        settle_after(time, values, 6e-6, 5e-6, 0.8e-3)

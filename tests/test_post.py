@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from bench import post
@@ -18,15 +20,25 @@ def chop_offset(t):
 
 def test_startup_step_known_answer():
     time, positive = waveform(lambda t: (0.6 if t > 30e-6 else 0.0) + chop_offset(t))
-    figures = post.startup(time, positive, [0.0] * len(time))
+    figures = post.startup(time, positive, [0.0] * len(time), 45.0)
     assert figures["settle_us"] == pytest.approx(49.985)
     assert figures["final_mv"] == pytest.approx(600.0)
+    # 600 mV reads 45 C, so the part reads true at 45 C and 20 C high at 25 C.
+    assert figures["final_error_degc"] == pytest.approx(0.0)
+    assert post.startup(time, positive, [0.0] * len(time), 25.0)["final_error_degc"] == pytest.approx(20.0)
+
+
+def test_startup_of_a_dead_core_reads_far_off():
+    time, positive = waveform(lambda t: 0.0)
+    _, negative = waveform(lambda t: 0.52)
+    figures = post.startup(time, positive, negative, 85.0)
+    assert figures["final_error_degc"] == pytest.approx(-180.0)
 
 
 def test_startup_counts_negative_output():
     time, positive = waveform(lambda t: 1.1)
     _, negative = waveform(lambda t: 0.52 if t > 60e-6 else 0.0)
-    figures = post.startup(time, positive, negative)
+    figures = post.startup(time, positive, negative, 27.0)
     assert figures["settle_us"] == pytest.approx(79.985)
     assert figures["final_mv"] == pytest.approx(580.0)
 
@@ -34,7 +46,7 @@ def test_startup_counts_negative_output():
 def test_startup_that_never_settles_fails():
     time, positive = waveform(lambda t: t * 1e4)
     with pytest.raises(post.MeasureError):
-        post.startup(time, positive, [0.0] * len(time))
+        post.startup(time, positive, [0.0] * len(time), 27.0)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -50,13 +62,6 @@ def test_supply_spread_in_both_orders(sign):
     assert figures["out_27_mv"] == pytest.approx(500.0)
 
 
-def test_mismatch_one_state_is_chop_00():
-    time, positive = waveform(lambda t: 1.0 + chop_offset(t), end_us=25.0)
-    figures = post.mismatch(time, positive, [0.464] * len(time))
-    assert figures["one_state_mv"] == pytest.approx(576.0)
-    assert figures["average_mv"] == pytest.approx(536.0)
-
-
 def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["startup"]) == 1
@@ -64,16 +69,30 @@ def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    time, positive = waveform(lambda t: 1.0 + chop_offset(t), end_us=25.0)
-    rows = [f"{t:.6e} {p:.6e} {t:.6e} 0.464" for t, p in zip(time, positive)]
-    (tmp_path / "mismatch.dat").write_text("\n".join(rows) + "\n")
+    time, positive = waveform(lambda t: (0.6 if t > 30e-6 else 0.0) + chop_offset(t))
+    rows = [f"{t:.6e} {p:.6e} {t:.6e} 0.0" for t, p in zip(time, positive)]
+    (tmp_path / "startup.dat").write_text("\n".join(rows) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["mismatch"]) == 0
-    assert capsys.readouterr().out.split("\n")[:2] == ["one_state_mv = 576", "average_mv = 536"]
+    monkeypatch.setenv("SIGNOFF_TEMP", "45")
+    assert post.main(["startup"]) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["settle_us = 49.985", "final_mv = 600"]
+
+
+@pytest.mark.parametrize("temperature", [None, "hot"])
+def test_startup_without_a_temperature_fails(tmp_path, monkeypatch, temperature):
+    time, positive = waveform(lambda t: 0.6)
+    (tmp_path / "startup.dat").write_text("\n".join(f"{t:.6e} {p:.6e} {t:.6e} 0.0" for t, p in zip(time, positive)) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if temperature is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+    assert post.main(["startup"]) == 1
 
 
 def test_main_refuses_unknown_bench():
     assert post.main(["sweep"]) == 2
+    assert post.main(["mismatch"]) == 2
 
 
 def trim_log(step_mv=2.0, skip=None, last_step_mv=None):
@@ -111,3 +130,39 @@ def test_trim_direction_matters():
 def test_trim_garbled_log_fails(text):
     with pytest.raises(post.MeasureError):
         post.trim(text)
+
+
+def chop_edges(taus, steps, end_us=25.0):
+    """A waveform that jumps by steps[k] at chop edge k + 1 (5, 10, 15, 20 us) and decays with taus[k]."""
+    def level(t):
+        edge = min(int(t / STEP), 4)
+        if edge == 0:
+            return 1.0
+        age = t - edge * STEP
+        return 1.0 + steps[edge - 1] * math.exp(-age / taus[edge - 1])
+    time = [index * 5e-9 for index in range(int(end_us * 200) + 1)]
+    return time, [level(t) for t in time]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_chopsettle_takes_the_worst_edge_in_both_orders(order):
+    taus = (0.3e-6, 0.5e-6, 0.7e-6, 0.4e-6)[::order]
+    time, positive = chop_edges(taus, (0.04, -0.04, 0.04, -0.04))
+    _, gate = chop_edges((0.2e-6,) * 4, (-0.07, 0.02, -0.03, 0.01)[::order])
+    _, regulated = chop_edges((0.2e-6,) * 4, (-0.05, -0.02, 0.03, 0.01))
+    figures = post.chopsettle(time, positive, gate, regulated)
+    # 40 mV comes within 0.8 mV of its value 15 ns before the next edge, which still holds a residue.
+    def settle_us(tau):
+        return tau * 1e6 * math.log(0.04 / (0.8e-3 + 0.04 * math.exp(-(STEP - 15e-9) / tau)))
+    assert figures["settle_us"] == pytest.approx(settle_us(0.7e-6), rel=2e-3)
+    for edge, tau in enumerate(taus, 1):
+        assert figures[f"settle_edge{edge}_us"] == pytest.approx(settle_us(tau), rel=2e-3)
+    assert figures["voutp_peak_mv"] == pytest.approx(40.0 if order == 1 else -40.0, rel=1e-3)
+    assert figures["vbp_peak_mv"] == pytest.approx(-70.0, rel=1e-3)
+    assert figures["vreg_peak_mv"] == pytest.approx(-50.0, rel=1e-3)
+
+
+def test_chopsettle_short_run_fails():
+    time, positive = chop_edges((0.3e-6,) * 4, (0.04,) * 4, end_us=20.0)
+    with pytest.raises(post.MeasureError):
+        post.chopsettle(time, positive, positive, positive)

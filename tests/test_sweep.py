@@ -39,6 +39,10 @@ def test_trimmed_sweep_of_a_known_line(fake, capsys):
     found = figures(capsys.readouterr().out)
     # The part reads 2 mV high at code 32, so code 33 lands on the nominal line.
     assert found["trim_code"] == 33
+    # Untrimmed at 37 C and code 32: 538 mV on average, and state 00 carries +30 mV of chop error.
+    assert found["average_mv"] == pytest.approx(538.0, abs=1e-3)
+    assert found["one_state_mv"] == pytest.approx(568.0, abs=1e-3)
+    assert found["untrimmed_steps"] == pytest.approx(1.0, abs=1e-3)
     assert found["err_max_degc"] == pytest.approx(0.0, abs=1e-3)
     assert found["slope_mv_per_degc"] == pytest.approx(8.0, abs=1e-3)
 
