@@ -41,10 +41,10 @@ MOS = {
     "XPBLEEDC": ("pmos", "IBL", "VBPC", "copy_bleed", 10, 2, 1),
     "XPBIAS": ("pmos", "VBNC", "VBP", "VREG", 40, 8, 4),
 }
-RPTAT = {"w": 2.0, "l": 16.0, "strings": 4, "series": 4, "top": "y", "bottom": "z"}
-ARRAY = {"columns": 24, "rows": 18, "centre_columns": 8, "centre_rows": 6, "small": "x", "large": "z"}
-# ring, rows (the two long sides) or none. Every dummy stays in the extracted netlist with self-heating on, and
-# the full ring stalled the 85 C run there, so the default is rows.
+RPTAT = {"w": 2.0, "l": 16.0, "strings": 8, "series": 8, "top": "y", "bottom": "z"}
+ARRAY = {"columns": 24, "rows": 24, "centre_columns": 8, "centre_rows": 8, "small": "x", "large": "z"}
+# ring, rows (the two long sides) or none. Every dummy stays in the extracted netlist as a VBIC instance, and the
+# full ring, extracted with self-heating on, stalled the operating point at fast_hot, so the default is rows.
 DUMMIES = os.environ.get("PTAT_CORE_DUMMIES", "rows")
 PORTS = "VREG VSS C0 C0B C1 C1B S1 S1B VBPO VBP VBPC VBNC IOUT IBL".split()
 

@@ -4,7 +4,7 @@
 
 * NMOS CASCODE BIAS
 XNR VBNC VBNC vbe VSS sg13_hv_nmos w=1.6u l=2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 1/5 of the cascode W/L, source on a Vbe like the legs
-XQR1 vbe vbe VSS VSS npn13G2 Nx=1 selft=0 $ 48 times the 1x density, adds about 0.1 V of leg Vds
+XQR1 vbe vbe VSS VSS npn13G2 Nx=1 selft=0 $ 64 times the 1x density, adds about 0.1 V of leg Vds
 
 * WILSON MIRROR
 XPW wilson_input VBP VREG VREG sg13_hv_pmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ half the core current

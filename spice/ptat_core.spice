@@ -53,6 +53,22 @@ XQA45 x x VSS VSS npn13G2 Nx=1 selft=0
 XQA46 x x VSS VSS npn13G2 Nx=1 selft=0
 XQA47 x x VSS VSS npn13G2 Nx=1 selft=0
 XQA48 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA49 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA50 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA51 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA52 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA53 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA54 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA55 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA56 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA57 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA58 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA59 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA60 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA61 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA62 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA63 x x VSS VSS npn13G2 Nx=1 selft=0
+XQA64 x x VSS VSS npn13G2 Nx=1 selft=0
 
 * 8X ARRAY
 XQB1 z z VSS VSS npn13G2 Nx=1 selft=0
@@ -439,26 +455,202 @@ XQB381 z z VSS VSS npn13G2 Nx=1 selft=0
 XQB382 z z VSS VSS npn13G2 Nx=1 selft=0
 XQB383 z z VSS VSS npn13G2 Nx=1 selft=0
 XQB384 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB385 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB386 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB387 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB388 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB389 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB390 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB391 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB392 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB393 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB394 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB395 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB396 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB397 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB398 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB399 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB400 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB401 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB402 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB403 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB404 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB405 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB406 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB407 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB408 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB409 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB410 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB411 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB412 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB413 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB414 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB415 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB416 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB417 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB418 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB419 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB420 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB421 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB422 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB423 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB424 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB425 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB426 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB427 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB428 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB429 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB430 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB431 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB432 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB433 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB434 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB435 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB436 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB437 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB438 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB439 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB440 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB441 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB442 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB443 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB444 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB445 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB446 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB447 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB448 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB449 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB450 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB451 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB452 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB453 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB454 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB455 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB456 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB457 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB458 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB459 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB460 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB461 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB462 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB463 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB464 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB465 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB466 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB467 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB468 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB469 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB470 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB471 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB472 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB473 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB474 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB475 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB476 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB477 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB478 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB479 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB480 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB481 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB482 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB483 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB484 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB485 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB486 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB487 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB488 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB489 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB490 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB491 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB492 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB493 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB494 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB495 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB496 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB497 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB498 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB499 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB500 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB501 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB502 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB503 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB504 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB505 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB506 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB507 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB508 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB509 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB510 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB511 z z VSS VSS npn13G2 Nx=1 selft=0
+XQB512 z z VSS VSS npn13G2 Nx=1 selft=0
 
 * RPTAT
-* Four strings of four RU in parallel make one RU with 16 units of area, because rhigh
+* Eight strings of eight RU in parallel make one RU with 64 units of area, because rhigh
 * mismatch in Rptat is not chopped and moves the reading directly.
 XRP1 y rptat1_1 VSS rhigh w=2u l=16u
 XRP2 rptat1_1 rptat1_2 VSS rhigh w=2u l=16u
 XRP3 rptat1_2 rptat1_3 VSS rhigh w=2u l=16u
-XRP4 rptat1_3 z VSS rhigh w=2u l=16u
-XRP5 y rptat2_1 VSS rhigh w=2u l=16u
-XRP6 rptat2_1 rptat2_2 VSS rhigh w=2u l=16u
-XRP7 rptat2_2 rptat2_3 VSS rhigh w=2u l=16u
-XRP8 rptat2_3 z VSS rhigh w=2u l=16u
-XRP9 y rptat3_1 VSS rhigh w=2u l=16u
-XRP10 rptat3_1 rptat3_2 VSS rhigh w=2u l=16u
-XRP11 rptat3_2 rptat3_3 VSS rhigh w=2u l=16u
-XRP12 rptat3_3 z VSS rhigh w=2u l=16u
-XRP13 y rptat4_1 VSS rhigh w=2u l=16u
-XRP14 rptat4_1 rptat4_2 VSS rhigh w=2u l=16u
-XRP15 rptat4_2 rptat4_3 VSS rhigh w=2u l=16u
-XRP16 rptat4_3 z VSS rhigh w=2u l=16u
+XRP4 rptat1_3 rptat1_4 VSS rhigh w=2u l=16u
+XRP5 rptat1_4 rptat1_5 VSS rhigh w=2u l=16u
+XRP6 rptat1_5 rptat1_6 VSS rhigh w=2u l=16u
+XRP7 rptat1_6 rptat1_7 VSS rhigh w=2u l=16u
+XRP8 rptat1_7 z VSS rhigh w=2u l=16u
+XRP9 y rptat2_1 VSS rhigh w=2u l=16u
+XRP10 rptat2_1 rptat2_2 VSS rhigh w=2u l=16u
+XRP11 rptat2_2 rptat2_3 VSS rhigh w=2u l=16u
+XRP12 rptat2_3 rptat2_4 VSS rhigh w=2u l=16u
+XRP13 rptat2_4 rptat2_5 VSS rhigh w=2u l=16u
+XRP14 rptat2_5 rptat2_6 VSS rhigh w=2u l=16u
+XRP15 rptat2_6 rptat2_7 VSS rhigh w=2u l=16u
+XRP16 rptat2_7 z VSS rhigh w=2u l=16u
+XRP17 y rptat3_1 VSS rhigh w=2u l=16u
+XRP18 rptat3_1 rptat3_2 VSS rhigh w=2u l=16u
+XRP19 rptat3_2 rptat3_3 VSS rhigh w=2u l=16u
+XRP20 rptat3_3 rptat3_4 VSS rhigh w=2u l=16u
+XRP21 rptat3_4 rptat3_5 VSS rhigh w=2u l=16u
+XRP22 rptat3_5 rptat3_6 VSS rhigh w=2u l=16u
+XRP23 rptat3_6 rptat3_7 VSS rhigh w=2u l=16u
+XRP24 rptat3_7 z VSS rhigh w=2u l=16u
+XRP25 y rptat4_1 VSS rhigh w=2u l=16u
+XRP26 rptat4_1 rptat4_2 VSS rhigh w=2u l=16u
+XRP27 rptat4_2 rptat4_3 VSS rhigh w=2u l=16u
+XRP28 rptat4_3 rptat4_4 VSS rhigh w=2u l=16u
+XRP29 rptat4_4 rptat4_5 VSS rhigh w=2u l=16u
+XRP30 rptat4_5 rptat4_6 VSS rhigh w=2u l=16u
+XRP31 rptat4_6 rptat4_7 VSS rhigh w=2u l=16u
+XRP32 rptat4_7 z VSS rhigh w=2u l=16u
+XRP33 y rptat5_1 VSS rhigh w=2u l=16u
+XRP34 rptat5_1 rptat5_2 VSS rhigh w=2u l=16u
+XRP35 rptat5_2 rptat5_3 VSS rhigh w=2u l=16u
+XRP36 rptat5_3 rptat5_4 VSS rhigh w=2u l=16u
+XRP37 rptat5_4 rptat5_5 VSS rhigh w=2u l=16u
+XRP38 rptat5_5 rptat5_6 VSS rhigh w=2u l=16u
+XRP39 rptat5_6 rptat5_7 VSS rhigh w=2u l=16u
+XRP40 rptat5_7 z VSS rhigh w=2u l=16u
+XRP41 y rptat6_1 VSS rhigh w=2u l=16u
+XRP42 rptat6_1 rptat6_2 VSS rhigh w=2u l=16u
+XRP43 rptat6_2 rptat6_3 VSS rhigh w=2u l=16u
+XRP44 rptat6_3 rptat6_4 VSS rhigh w=2u l=16u
+XRP45 rptat6_4 rptat6_5 VSS rhigh w=2u l=16u
+XRP46 rptat6_5 rptat6_6 VSS rhigh w=2u l=16u
+XRP47 rptat6_6 rptat6_7 VSS rhigh w=2u l=16u
+XRP48 rptat6_7 z VSS rhigh w=2u l=16u
+XRP49 y rptat7_1 VSS rhigh w=2u l=16u
+XRP50 rptat7_1 rptat7_2 VSS rhigh w=2u l=16u
+XRP51 rptat7_2 rptat7_3 VSS rhigh w=2u l=16u
+XRP52 rptat7_3 rptat7_4 VSS rhigh w=2u l=16u
+XRP53 rptat7_4 rptat7_5 VSS rhigh w=2u l=16u
+XRP54 rptat7_5 rptat7_6 VSS rhigh w=2u l=16u
+XRP55 rptat7_6 rptat7_7 VSS rhigh w=2u l=16u
+XRP56 rptat7_7 z VSS rhigh w=2u l=16u
+XRP57 y rptat8_1 VSS rhigh w=2u l=16u
+XRP58 rptat8_1 rptat8_2 VSS rhigh w=2u l=16u
+XRP59 rptat8_2 rptat8_3 VSS rhigh w=2u l=16u
+XRP60 rptat8_3 rptat8_4 VSS rhigh w=2u l=16u
+XRP61 rptat8_4 rptat8_5 VSS rhigh w=2u l=16u
+XRP62 rptat8_5 rptat8_6 VSS rhigh w=2u l=16u
+XRP63 rptat8_6 rptat8_7 VSS rhigh w=2u l=16u
+XRP64 rptat8_7 z VSS rhigh w=2u l=16u
 
 * LEG SOURCE SWITCHES
 * NMOS alone, because a PMOS half hardly conducts at Vbe levels. S1 and S1B overlap at each edge, so a leg
