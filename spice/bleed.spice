@@ -104,6 +104,8 @@ XMP14 D2 VBD VREG VREG sg13_hv_pmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u 
 XMP15 D3 VBD VREG VREG sg13_hv_pmos w=8u l=10u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ 8 units
 XMP16 D4 VBD VREG VREG sg13_hv_pmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 16 units
 XMP17 D5 VBD VREG VREG sg13_hv_pmos w=32u l=10u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u $ 32 units
+XMP18 DH VBD VREG VREG sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ with XMP19, two units in series: about half an LSB, always on,
+XMP19 SUM VBD DH VREG sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ so that the nominal die sits midway between codes and reads code 32
 
 * STEERING
 XMN15 SUM T0 D0 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
