@@ -161,6 +161,14 @@ Settling of 4.4 to 4.6 us after CHOP1 edges at slow_cold
   old one falls between 6 and 12 ns, so the two overlap for a few ns. The
   worst edge is now 2.8 us (slow_cold, 85 C), and 0 to 2.5 us elsewhere (schematic).
   Faster drain drivers, and drain switches that overlap, both gave longer settling.
+  On the extracted core the chopsettle bench gives 3.22 us at slow_cold and -20 C,
+  3.11 us at 85 C, 2.85 us at tt and 2.43 us at fast_hot. At the worst edge VREG dips
+  76 mV and VBP 74 mV, both back within 200 ns, and VOUTP falls 8.5 mV and recovers
+  with a time constant near 0.9 us, the core loop's 255 kHz crossover followed by
+  Rout and the ADC capacitor. That leaves 0.78 us of the 4 us, with the source
+  switches already make-before-break. A faster core loop needs less gate area on VBP,
+  which carries five 320 um2 PMOS devices for the copy ratio's matching, so the
+  margin is kept as it is.
 
 Core that stayed off at slow_cold and 85 C
   With the cleaner CHOP1 edges the startup bench read -523 mV at slow_cold and 85 C. The
@@ -178,15 +186,18 @@ Reading 8 C low at code 32 on the first join
   R0 had 19 RU and Rout 21 RU, so the bleed current was about 5 % high and the slope
   1.4 % high (a 37 C reading of 471 mV against 536 mV). Rout is now 20.75 RU (20 RU in
   series with three RU in series paralleled by one), which sets 8.0 mV/C, and R0 has
-  20 RU. The sweep at tt then trims at code 29.
+  20 RU. The sweep at tt then trimmed at code 29, which the VOUTN divider now moves
+  to code 32 (Trim centre, below).
 
 Resistor mismatch above the plan's budget
   The kit gives rhigh a sheet-resistance sigma of 5 % scaled by area, about 2.3 % for a
   1 um x 8 um unit. Rptat of four such units gave about 27 mV of unchopped output
   sigma, and the four-state spread ratio came out at 0.55 over 12 seeds. The unit RU
   is now rhigh 2 um x 16 um (about 11.4 kOhm, four times the area) and Rptat is four
-  strings of four RU. The mismatch bench then gives 57.1 mV for one state and
-  20.9 mV for the four-state mean at tt, a ratio of 0.37 over 30 seeds.
+  strings of four RU. The mismatch bench then gave 57.1 mV for one state and
+  20.9 mV for the four-state mean at tt, a ratio of 0.37 over 30 seeds (schematic).
+  Rptat has since grown to eight strings of eight RU (Untrimmed spread wider than the
+  trim range, below).
 
 Operating points that did not converge
   In the temperature loop of the sweep, ngspice reported singular matrices at the
@@ -197,3 +208,88 @@ Operating points that did not converge
   moves the output by about 0.9 mV at every temperature, which the trim removes. The
   shift comes from the shunts on the many nodes of the 3.6 MOhm bleed divider, not
   from a sensitive node of the circuit: a 10 GOhm shunt lowers that tap by 29 mV.
+
+Trim centre
+-----------
+
+Nominal die at code 29 at every corner
+  With the VOUTN divider at 72 RU over 20 RU (0.2174 of VREG) the nominal die read
+  about 6 mV low at 37 C and code 32, so the trim took it to code 29 at every corner
+  and spent 0.75 C of the range before any mismatch. One more RU in the upper leg
+  (73 RU over 20 RU, 0.2151 of VREG) lowers VOUTN by about 5.6 mV, three steps. The
+  plan's ratio was 0.217; the line sensitivity through VOUTN is now -0.215 mV per mV
+  of VREG. The sweep bench read 536.90 mV at 37 C and code 32 at tt (extracted core,
+  the first array of 48 and 384 units) and trimmed at code 32.
+
+Nominal die half a step high with the larger array
+  With the array of 64 and 512 units (below) the sweep bench read 537.04 mV at tt,
+  537.57 mV at slow_cold and 536.21 mV at fast_hot at 37 C and code 32 (extracted
+  core), 0.52, 0.79 and 0.11 steps above the 536 mV target, so tt and slow_cold
+  trimmed at code 33. An RU of the VOUTN divider moves 5.6 mV or more, too coarse for
+  half a step. The DAC now carries half an LSB that is always on: two unit PMOS
+  devices in series from its reference, into the sum node beside the switched bits.
+  The steps and the range about code 32 do not change. The sweep bench then reads
+  536.01 mV and trims at code 32 at tt (extracted core).
+
+Untrimmed spread wider than the trim range
+  With the nominal die at code 32, the mismatch bench (30 seeds at tt, extracted core
+  with 48 1x and 384 8x units and Rptat of four strings of four RU) gave 21.30 mV of
+  sigma for the four-state reading at 37 C. Three sigma is 63.9 mV, while the trim
+  bench gives 63.0 mV below code 32 and 65.1 mV above it at tt, so no step is left at
+  either end. A DC study at tt and 37 C (20 seeds, the kit's mismatch switched off
+  except in one group at a time, decks not kept) split it into the bipolar array
+  16.6 mV, Rptat 5.2, bleed 5.0, core MOS devices 4.9, regulator 4.5 and output stage
+  2.2 mV. The array now has 64 1x and 512 8x units (24 by 24, with the 1x block of 8
+  by 8 at its centre) and Rptat is eight strings of eight RU, which should take the
+  array's share to 14.3 mV and Rptat's to 2.6 mV. The extra 144 npn13G2 add about 14 %
+  to the CPU time of a whole-circuit transient (44 s against 50 s for one 20 us run
+  at tt, extracted). The mismatch bench (30 seeds at tt, extracted core) now gives
+  18.08 mV of sigma for the four-state reading and 46.10 mV for one state, and the
+  seeds trim at codes 16 to 47. With the offsets of the sweep bench at code 32 and the
+  ranges of the trim bench at each corner, three sigma plus the offset leaves 4.3 to
+  4.5 steps below code 63 and 4.6 to 5.9 steps above code 0 (design review, case 13).
+
+Layout of the core
+------------------
+
+Operating point stalled at fast_hot with a dummy ring
+  The plan put a ring of dummies round the bipolar array, 88 npn13G2 in all. Each
+  dummy stays in the extracted netlist as a VBIC instance, and signoff's extraction
+  writes every npn13G2 without the schematic's selft=0, so every unit ran its
+  self-heating network. With the ring, the operating point of the whole circuit at
+  fast_hot and 85 C did not converge. Two changes fix it. The dummies are now two rows
+  along the array's long sides (48 units), 40 fewer instances in every run.
+  ``make extracted`` writes a copy of the extracted netlist with selft=0 put back on
+  every npn13G2 (layout/keep_selft.py), which is the netlist that every bench
+  simulates. The short ends of the array have no dummies; their
+  outer columns are 8x units.
+
+Chop lines beside the legs
+  The chop lines swing the full VREG rail at every edge, and the leg drains change
+  places between vbn and VBPO at every CHOP1 edge. Each channel carries the chop lines
+  at its bottom behind a grounded track, and each leg drain between two grounded
+  tracks, so that neither couples into the mirror gates or the Rptat taps.
+
+Planted layout fault
+  The fault for the drawn core moves the via of one 8x unit beside the 1x block onto
+  the 1x stripe, so the array is 65:511 instead of 64:512. The lvs check of
+  ``signoff/ptat_core.toml`` must catch it
+  (tests/faults/npn_unit_on_small_stripe.patch).
+
+Changes to the plan
+-------------------
+
+- Dummies in two rows along the array's long sides instead of a ring, and selft=0
+  put back on the extracted netlist (Layout of the core, above).
+- A block of its own, chop_driver, inverts the level shifters' CHOP1 outputs so that
+  the leg-source switches are make-before-break (Settling of 4.4 to 4.6 us after
+  CHOP1 edges at slow_cold, above).
+- The VOUTN divider is 0.2151 of VREG, not 0.217 (Trim centre, above).
+- The trim DAC carries half an LSB that is always on, so that the nominal die reads
+  code 32 at every corner (Nominal die half a step high with the larger array, above).
+- The bipolar array has 64 1x and 512 8x units instead of 48 and 384, and Rptat
+  has 64 RU of area instead of 16, so that three sigma of the untrimmed reading fits
+  the trim range (Untrimmed spread wider than the trim range, above).
+- The bleed's OTA, fold and sink are sized for matching rather than for the smallest
+  area (Untrimmed spread dominated by the bleed's MOS mismatch, above), and its
+  dominant capacitor is 1.9 pF.

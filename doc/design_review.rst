@@ -58,9 +58,10 @@ corner" means tt, slow_cold and fast_hot.
      - With M = 8 the bipolar array alone gives 44 mV sigma, so the trim covers
        only 1.45 sigma.
      - medium
-     - M = 48 (432 unit instances), unchopped sum held near 21 mV, ratio aimed at
-       0.35.
-     - mismatch (dem_spread_ratio), 30 seeds at tt
+     - M = 64 (64 1x and 512 8x units, 576 instances, 24 by 24 with two rows of
+       dummies), four-state sigma held near 18 mV, ratio aimed at 0.35 to 0.4.
+     - mismatch (dem_spread_ratio 0.39, 18.08 mV over 46.10 mV), 30 seeds at tt,
+       extracted core
    * - 7
      - The line budget divided by the 0.6 V tap instead of VREG.
      - low
@@ -77,11 +78,11 @@ corner" means tt, slow_cold and fast_hot.
        -20 C and 2.2 % of slope, and no bench trims a mismatched die.
      - high
      - A seeded run trims each die at 37 C with the trim procedure and holds its
-       error and slope at -20, 37 and 85 C. Rptat is four strings of four RU
-       and RU has four times the area, so the resistors add little slope error.
-       The array is not enlarged yet.
-     - mismatch (error_trimmed_mismatch, slope_trimmed_mismatch), 30 seeds
-       at tt, extracted core
+       error and slope at -20, 37 and 85 C. Rptat is eight strings of eight RU,
+       so the resistors add little slope error, and the array has 64 and 512
+       units.
+     - mismatch (error_trimmed_mismatch, worst 1.43 C, and slope_trimmed_mismatch,
+       7.86 to 8.12 mV/C), 30 seeds at tt, extracted core
    * - B
      - With Ibleed x Rout of 1.32 V a step of 0.13 % is 1.71 mV, not 2.0 mV, the
        range is -6.9 to +6.6 C, and the direction of the code is not stated.
@@ -107,3 +108,65 @@ corner" means tt, slow_cold and fast_hot.
        held, and the reading is the mean of the latest four.
      - startup reads only where avg_valid would be asserted; the sequencer is not
        built yet and its rule is on the pending list
+
+Drawn core
+----------
+
+Cases 9 to 11, 13 and 14 came from the review of the plan for the drawn core. Each
+covering run below simulates the extracted core with the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The core's own amplifier loop, the floating legs driving the PMOS mirror
+       gate, had no stability figure.
+     - high
+     - The loop is opened at the port pair VBPO and VBP of ptat_core, which
+       sensor.spice joins, and benched at CHOP = 00 with its bias, its output
+       load and the regulator's VREG.
+     - coreloop (core_pm): 89.9 to 90.1 deg at -20 and 85 C at every corner,
+       crossover 255 to 336 kHz
+   * - 10
+     - With its divider alone as load, before the core starts or when it never
+       does, a block deck gave the regulator 37 deg at tt.
+     - medium
+     - Rz of 33 kOhm on the VREG side of Cc, which gives lead where the pass
+       device's output pole moves down to about 6 MHz. A row of our own holds it.
+     - regloop_light (reg_pm_light): 65.5, 66.4 and 67.3 deg at tt, slow_cold
+       and fast_hot
+   * - 11
+     - At each CHOP1 edge both leg-source switches were off for tens of ns, so
+       X - Y swung by up to 117 mV and VBPC took about 1 us to recover.
+     - medium
+     - chop_driver makes the source switches make-before-break, the source
+       switches are NMOS only and 10 um wide, and the drain switches' PMOS halves
+       take the overlapping gates. The bench prints the peak excursions.
+     - chopsettle (chop_settle): 3.22 us worst (slow_cold, -20 C) against 4 us,
+       with VOUTP 8.5 mV, VBP 74 mV and VREG 76 mV at their peaks
+   * - 13
+     - The nominal die needed code 29 at every corner, so 0.75 C of the range
+       was spent before mismatch.
+     - medium
+     - VOUTN is 0.2151 of VREG, the DAC carries half an LSB that is always on,
+       and the array and Rptat are larger. The nominal die trims at code 32 at
+       every corner. Three sigma of 18.08 mV plus each corner's offset leaves
+       4.3 to 4.5 steps below code 63 and 4.6 to 5.9 steps above code 0.
+     - sweep (code 32, offsets +0.01, +0.55 and -0.81 mV at tt, slow_cold and
+       fast_hot), trim (ranges 7.80 to 7.96 C down, 8.05 to 8.22 C up), mismatch
+       (codes 16 to 47 over 30 seeds)
+   * - 14
+     - CI had about 2,500 CPU seconds left of its 30 minutes before the core
+       loop, the drawn core's checks and chopsettle were added.
+     - medium
+     - The mismatch benches are one run a seed with the trimmed rows at the
+       locked rows' temperature, the transients are as short as their figures
+       allow, two rows of dummies replace the ring, and ``make test`` runs the two
+       configurations side by side.
+     - CI time, measured by .ci/run on a clean clone and given in each closing note

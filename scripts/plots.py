@@ -27,7 +27,7 @@ def curves(folder):
     bottom.set_ylabel("error (C)")
     bottom.set_xlabel("temperature (C)")
     bottom.grid(alpha=0.3)
-    top.set_title("Four-state output at tt after the 37 C trim (schematic)", fontsize=10)
+    top.set_title("Four-state output at tt after the 37 C trim (core extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(PLOTS / "four_state_curves.png", dpi=90)
 
@@ -46,12 +46,16 @@ def startup(folder):
     axes.set_ylabel("V")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Start-up from a 10 us supply ramp, tt, 85 C (schematic)", fontsize=10)
+    axes.set_title("Start-up from a 10 us supply ramp, tt, 85 C (core extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(PLOTS / "startup.png", dpi=90)
 
 
 if __name__ == "__main__":
     PLOTS.mkdir(parents=True, exist_ok=True)
-    curves(Path(sys.argv[1]))
-    startup(Path(sys.argv[1]))
+    # One folder that holds both runs, or the sweep's folder and then the startup's.
+    folders = [Path(name) for name in sys.argv[1:]]
+    if len(folders) not in (1, 2):
+        sys.exit("usage: plots.py SPEC_FOLDER | SWEEP_SPEC_FOLDER STARTUP_SPEC_FOLDER")
+    curves(folders[0])
+    startup(folders[-1])

@@ -34,7 +34,7 @@ offset in 0.25 °C steps.
 | CHOP[1:0] | input | DVDD logic | chop state, stepped 00, 01, 11, 10 every 5 µs |
 | TRIM[5:0] | input | DVDD logic | offset trim, 32 nominal, 0.25 °C a step, a higher code lowers the output |
 | VOUTP | output | 0.6 to 1.45 V | sensor output into the ADC's 2 pF sampling capacitor |
-| VOUTN | output | 0.52 V | 0.2174 of VREG for the ADC's negative input |
+| VOUTN | output | 0.52 V | 0.2151 of VREG for the ADC's negative input |
 
 The ADC empties its sampling capacitors and connects them at each chop edge, and
 samples at the end of the state. The reading is the mean of the four most recent
@@ -42,70 +42,90 @@ states, in °C as (VOUTP - VOUTN) / 8 mV - 30.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and was made by
-`signoff sim signoff/betrim.toml BENCH --corner CORNER` on the committed netlists,
-one bench at a time. `signoff run` in CI makes them again and holds them to the rows.
+The PTAT core (ptat_core) is drawn and every figure below simulates its extracted
+netlist (capacitance only), with the other blocks as schematic. Each figure was made
+by `signoff sim signoff/betrim.toml BENCH --corner CORNER`, or
+`signoff sim signoff/ptat_core.toml chopsettle --corner CORNER` for chop_settle, on
+the committed netlists, one bench and one corner a run. `signoff run` in CI makes
+them again and holds them to the rows.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| error after the 37 °C trim, -20 to 85 °C | ≤ 2.0 °C | 0.41 | 0.52 | 0.51 | sweep |
-| slope | 7.8 to 8.2 mV/°C | 8.000 | 8.005 | 7.999 | sweep |
-| main function at typical | ≤ 2.0 °C | 0.41 | | | sweep |
-| output change, 2.7 to 3.6 V, 37 °C | ≤ 4 mV | 0.40 | 0.37 | 0.44 | supply |
-| regulator phase margin | ≥ 50° | 91.4 | 91.0 | 92.4 | regloop |
-| bleed loop phase margin | ≥ 50° | 76.9 | 78.6 | 74.9 | bleedloop |
-| start-up to 1 °C, -20 / 85 °C | ≤ 50 µs | 35.0 / 35.0 | 40.0 / 35.0 | 35.0 / 30.0 | startup |
-| supply current, 3.0 V, 27 °C | ≤ 80 µA | 50.2 | | | idd |
-| four-state spread over one state, 37 °C, 30 seeds | ≤ 0.5 | 0.37 (20.9 / 57.1 mV) | | | mismatch |
+| error after the 37 °C trim, -20 to 85 °C | ≤ 2.0 °C | 0.56 | 0.65 | 0.46 | sweep |
+| slope | 7.8 to 8.2 mV/°C | 8.022 | 8.025 | 8.021 | sweep |
+| main function at typical | ≤ 2.0 °C | 0.56 | | | sweep |
+| output change, 2.7 to 3.6 V, 37 °C | ≤ 4 mV | 0.40 | 0.37 | 0.43 | supply |
+| regulator phase margin | ≥ 50° | 106.1 | 102.3 | 112.4 | regloop |
+| core loop phase margin, -20 / 85 °C | ≥ 50° | 90.0 / 89.9 | 89.9 / 89.9 | 90.1 / 90.0 | coreloop |
+| bleed loop phase margin | ≥ 50° | 65.5 | 67.8 | 64.5 | bleedloop |
+| start-up to 1 °C, -20 / 85 °C | ≤ 50 µs | 40.0 / 35.0 | 45.0 / 40.0 | 35.0 / 35.0 | startup |
+| supply current, 3.0 V, 27 °C | ≤ 80 µA | 52.1 | | | idd |
+| four-state spread over one state, 37 °C, 30 seeds | ≤ 0.5 | 0.39 (18.1 / 46.1 mV) | | | mismatch |
+| settling after a chop edge, -20 / 85 °C | ≤ 4 µs | 1.68 / 2.85 | 3.22 / 3.11 | 1.58 / 2.43 | chopsettle |
+| DRC errors, LVS of the drawn core | 0, match | 0, match | | | ptat_core drc, lvs |
 | model against transistors | ≤ 2.4 mV | not built | | | model |
 | sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack ≥ 0 | not built | | | seq, flow |
-| two-point trim error (stretch, 37 and 85 °C) | ≤ 1.0 °C | 0.96 | 0.95 | 0.96 | sweep |
-| supply rejection at 100 kHz (stretch), 37 °C | ≥ 30 dB | 31.8 | 29.1 | 35.4 | psr |
+| two-point trim error (stretch, 37 and 85 °C) | ≤ 1.0 °C | 0.956 | 0.956 | 0.967 | sweep |
+| supply rejection at 100 kHz (stretch), 37 °C | ≥ 30 dB | 33.8 | 31.2 | 37.4 | psr |
 
 Rows of our own, from the design review:
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| start-up leg residual, 85 °C | ≤ 1 nA | 0.09 pA | 0.04 pA | 0.24 pA | startup |
+| start-up leg residual, 85 °C | ≤ 1 nA | 0.10 pA | 0.04 pA | 0.30 pA | startup |
+| untrimmed reading at the end of start-up, -20 / 85 °C | ±8 °C | 0.31 / 0.56 | 0.35 / 0.65 | 0.22 / 0.46 | startup |
 | VREG change, 2.7 to 3.6 V, 37 °C | ≤ 2.5 mV | 0.52 | 0.49 | 0.57 | supply |
-| trim step, smallest to largest of 63 | 1.5 to 2.5 mV | 1.990 to 1.992 | 1.986 to 1.989 | 1.993 to 1.994 | trim |
-| trim range from code 32, up / down | ≥ 7.75 / 7.5 °C | 7.96 / 7.71 | 7.95 / 7.70 | 7.97 / 7.72 | trim |
-| error of each die after its own trim, 30 seeds | ≤ 2.0 °C | worst 1.41 | | | trimmed_mismatch |
-| slope of each trimmed die, 30 seeds | 7.8 to 8.2 mV/°C | 7.91 to 8.16 | | | trimmed_mismatch |
+| regulator phase margin, divider alone | ≥ 50° | 65.5 | 66.4 | 67.3 | regloop_light |
+| trim step, smallest to largest of 63 | 1.5 to 2.5 mV | 2.032 to 2.034 | 2.053 to 2.057 | 2.012 to 2.014 | trim |
+| trim range from code 32, up / down | ≥ 7.75 / 7.5 °C | 8.13 / 7.88 | 8.22 / 7.96 | 8.05 / 7.80 | trim |
+| error of each die after its own trim, 30 seeds | ≤ 2.0 °C | worst 1.43 | | | mismatch |
+| slope of each trimmed die, 30 seeds | 7.8 to 8.2 mV/°C | 7.86 to 8.12 | | | mismatch |
 
-The 30 seeds of the mismatch run need trim codes 9 to 49 at 37 °C, all within the
-range. A single chop state lies up to 134 mV from the four-state mean among them
-(57 mV sigma), which the ADC's input range must accept. The two-point trim and the
-supply rejection are stretch rows. Rejection misses 30 dB at slow_cold, and it is
-on the list of open items.
+The nominal die trims at code 32 at every corner. The 30 seeds of the mismatch run
+need codes 16 to 47 at 37 °C, and three sigma of the untrimmed reading plus each
+corner's offset leaves at least 4.3 steps at either end of the range. A single chop
+state lies up to 94 mV from the four-state mean among them (46 mV sigma), which the
+ADC's input range must accept. The two-point trim and the supply rejection are
+stretch rows.
+
+The runs at the corner crossings, outside CI (`make crossings`), are recorded in
+[Corner crossings](doc/corner_crossings.rst).
 
 ## Tools
 
 The project needs `signoff`, the project's sign-off command, installed on the
 machine (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the list of open
-items, `signoff/pending`, which CI prints. It also needs ngspice 45 and the IHP
-SG13G2 kit under `$PDK_ROOT`, which the sign-off command loads itself. Python
+items, `signoff/pending`, which CI prints. It also needs ngspice 45, KLayout (the
+layout script and the plot of the drawn core) and the IHP SG13G2 kit under
+`$PDK_ROOT`, which the sign-off command loads itself. Python
 packages are installed by the Makefile from `requirements.txt`.
 
 ## Use
 
-    make sweep    # the whole circuit at tt over temperature: four-state curves and trimmed error
-    make test     # pytest, then signoff run on signoff/betrim.toml, as CI does
+    make sweep        # the whole circuit at tt over temperature: four-state curves and trimmed error
+    make test         # pytest, the drawn core and its extraction, then signoff run on both configurations, as CI does
+    make layout       # build/layout/ptat_core.gds from layout/ptat_core.py
+    make extracted    # the extracted core netlist that every bench simulates
+    make layout-plot  # doc/plots/ptat_core_layout.png from the GDS
+    make crossings    # each block's shortest bench at the corner crossings (crossings/), outside CI
 
 `make bench-NAME CORNER=slow_cold` runs one bench at one corner, and `make plots`
-remakes the two plots in `doc/plots/` from runs at tt.
+remakes the two curve plots in `doc/plots/` from runs at tt.
 
 ![four-state curves](doc/plots/four_state_curves.png)
 ![start-up](doc/plots/startup.png)
+![drawn core](doc/plots/ptat_core_layout.png)
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one leaf block a file, and the levels sensor.spice and betrim.spice |
+| layout/ | the layout script of the core, its plot script, and the selft fix of the extracted netlist |
+| crossings/ | the configuration of the corner crossings, outside CI |
 | bench/ | ngspice decks, the pins and ADC load they share, and the measurement scripts |
 | trim/ | the one-point trim procedure |
-| signoff/ | the configuration, the locked limits (a copy) and the open items |
+| signoff/ | the two configurations (betrim, ptat_core), the locked limits (copies) and the open items |
 | tests/ | pytest tests, with cases/ and faults/ |
 | doc/ | design review, design notes, plots |
