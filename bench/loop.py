@@ -4,26 +4,14 @@ import os
 import sys
 from pathlib import Path
 
-from bench.measure import MeasureError
+from bench.measure import MeasureError, read_rows
 
 
 def read_ac(path, vectors):
     """Frequency and one list of complex values for each vector, from an ngspice wrdata file of an AC run."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} was not written")
+    path, rows = read_rows(path, 3 * vectors, 3, "frequency, real and imaginary triples")
     frequency, values = [], [[] for _ in range(vectors)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            words = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number} is not a row of numbers") from None
-        if len(words) != 3 * vectors or any(word != words[0] for word in words[::3]):
-            raise MeasureError(f"{path}:{number} does not hold {vectors} frequency, real and imaginary triples")
-        if not all(map(math.isfinite, words)):
-            raise MeasureError(f"{path}:{number} holds a value that is not finite")
+    for number, words in rows:
         if frequency and words[0] <= frequency[-1]:
             raise MeasureError(f"{path}:{number} does not rise in frequency")
         frequency.append(words[0])

@@ -12,12 +12,13 @@ class MeasureError(ValueError):
     """A waveform or a list of readings that cannot give a figure."""
 
 
-def read_wrdata(path, vectors):
-    """Time and one list of values for each vector, from an ngspice wrdata file."""
+def read_rows(path, width, group, shape):
+    """Rows of numbers from an ngspice wrdata file, each holding width numbers in groups of group that
+    share their first number (the scale). shape names the groups for the error message."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} was not written")
-    time, values = [], [[] for _ in range(vectors)]
+    rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
@@ -25,10 +26,19 @@ def read_wrdata(path, vectors):
             words = [float(word) for word in line.split()]
         except ValueError:
             raise MeasureError(f"{path}:{number} is not a row of numbers") from None
-        if len(words) != 2 * vectors or any(word != words[0] for word in words[::2]):
-            raise MeasureError(f"{path}:{number} does not hold {vectors} time and value pairs")
+        if len(words) != width or any(word != words[0] for word in words[::group]):
+            raise MeasureError(f"{path}:{number} does not hold {width // group} {shape}")
         if not all(map(math.isfinite, words)):
             raise MeasureError(f"{path}:{number} holds a value that is not finite")
+        rows.append((number, words))
+    return path, rows
+
+
+def read_wrdata(path, vectors):
+    """Time and one list of values for each vector, from an ngspice wrdata file."""
+    path, rows = read_rows(path, 2 * vectors, 2, "time and value pairs")
+    time, values = [], [[] for _ in range(vectors)]
+    for number, words in rows:
         if time and words[0] < time[-1]:
             raise MeasureError(f"{path}:{number} goes back in time")
         time.append(words[0])
