@@ -46,8 +46,9 @@ The PTAT core (ptat_core) is drawn and every figure below simulates its extracte
 netlist (capacitance only), with the other blocks as schematic. Each figure was made
 by `signoff sim signoff/betrim.toml BENCH --corner CORNER`, or
 `signoff sim signoff/ptat_core.toml chopsettle --corner CORNER` for chop_settle, on
-the committed netlists, one bench and one corner a run. `signoff run` in CI makes
-them again and holds them to the rows.
+the committed netlists, one bench and one corner a run. The DRC and LVS row comes
+from `signoff run signoff/ptat_core.toml` on the GDS that `make layout` draws.
+`signoff run` in CI makes every figure again and holds it to the rows.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
