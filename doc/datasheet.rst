@@ -151,10 +151,11 @@ trim, which the model carries as nf(T).
      - 0.45
 
 These figures are from the sweep bench of ``make test`` (``signoff run
-signoff/betrim.toml``, extracted core), which steps the four states with the
-sequencer at 13 temperatures from -20 to 85 °C. The model, fitted at each corner
-from block runs (model_fit), gives slopes of 8.019, 8.020 and 8.018 mV/°C and
-errors of 0.56, 0.66 and 0.45 °C in 1 °C steps (``make model-transfer``).
+signoff/betrim.toml``, extracted core) in the ``.ci/run`` of commit 310ed76, which
+steps the four states with the sequencer at 13 temperatures from -20 to 85 °C. The
+model, fitted at each corner from block runs (model_fit), gives slopes of 8.019,
+8.020 and 8.018 mV/°C and errors of 0.56, 0.66 and 0.45 °C in 1 °C steps (``make
+model-transfer``).
 
 .. image:: plots/error_corners.png
 
@@ -355,17 +356,18 @@ Results at every corner
 -----------------------
 
 The table holds every row of the sign-off at every corner, from the run of ``signoff
-run signoff/betrim.toml`` made by ``make test`` on this design, and is generated from
-that run's values by ``make results-table``. "Extracted core" means that ptat_core is
-simulated from its extracted netlist (capacitance only) and the other blocks as
-schematic. "Model" is the Verilog-A model fitted from block runs at the corner, and
-"logic" the sequencer's benches and flow. The margin is the distance of the worst
-value from the limit. Rows marked stretch gate nothing. The mismatch rows are 30
-seeds at tt and 37 °C, and their four-state sigma over the one-state sigma is 0.392
-against the goal of at most 0.5. signoff run signoff/ptat_core.toml holds the drawn
-core alone: zero DRC errors, an LVS match and the settling of the output within
-0.1 °C after each chop edge, 1.68 / 2.85 µs at tt, 3.22 / 3.11 µs at slow_cold and
-1.58 / 2.43 µs at fast_hot at -20 / 85 °C against 4 µs (chopsettle, extracted core).
+run signoff/betrim.toml`` made by ``make test`` in the ``.ci/run`` of commit 310ed76
+on a clean clone, and is generated from that run's values by ``make results-table``.
+"Extracted core" means that ptat_core is simulated from its extracted netlist
+(capacitance only) and the other blocks as schematic. "Model" is the Verilog-A model
+fitted from block runs at the corner, and "logic" the sequencer's benches and flow.
+The margin is the distance of the worst value from the limit. Rows marked stretch
+gate nothing. The mismatch rows are 30 seeds at tt and 37 °C, and their four-state
+sigma over the one-state sigma is 0.392 against the goal of at most 0.5. signoff run
+signoff/ptat_core.toml holds the drawn core alone: zero DRC errors, an LVS match and
+the settling of the output within 0.1 °C after each chop edge, 1.68 / 2.85 µs at tt,
+3.22 / 3.11 µs at slow_cold and 1.58 / 2.43 µs at fast_hot at -20 / 85 °C against 4
+µs (chopsettle, extracted core).
 
 .. include:: results_table.rst
 

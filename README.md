@@ -47,11 +47,12 @@ long for CI.
 ## Results
 
 The PTAT core (ptat_core) is drawn, and every transistor figure below simulates its
-extracted netlist (capacitance only) with the other blocks as schematic. Every figure
-comes from the `signoff run` of both configurations that `make test` made on this
-design, and the datasheet's table (doc/results_table.rst, generated from that run's
-values by `make results-table`) gives every row at every corner with its margin.
-Both configurations end in SIGNOFF PASS on that run.
+extracted netlist (capacitance only) with the other blocks as schematic. Every
+figure comes from the `signoff run` of both configurations that `make test` made
+when `.ci/run` ran on a clean clone of commit 310ed76, and the datasheet's table
+(doc/results_table.rst, generated from that run's values by `make results-table`)
+gives every row at every corner with its margin. Both configurations end in SIGNOFF
+PASS on that run.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
