@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -24,3 +25,11 @@ def run_ngspice(folder, name, text, failure, trouble=SPICE_TROUBLE):
     if done.returncode or found:
         raise failure(f"ngspice failed on {name}.sp (exit {done.returncode}): {found[:2]}")
     return output
+
+
+def signoff_inputs(failure, names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
+    """The values of signoff's environment variables names, in order. failure is raised when one is unset."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise failure(f"{', '.join(missing)} not set: run the bench through signoff")
+    return [os.environ[name] for name in names]

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from bench.flags import flagged_readings, flagged_samples
-from bench.spice import run_ngspice
+from bench.spice import run_ngspice, signoff_inputs
 from bench.measure import MeasureError, four_state_means, one_point_errors, read_wrdata, slope, two_point_errors, worst
 from trim import LSB_V, NOMINAL_CODE, TRIM_DEGC, TrimError, nominal_output, trim_code
 
@@ -93,7 +93,7 @@ def simulate(folder, code, temperatures):
     """
     folder = Path(folder)
     temperatures = list(dict.fromkeys(temperatures))
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header, netlist = signoff_inputs(SweepError)
     jobs = pool_size(len(temperatures))
     progress(f"code {code} at {' '.join(map(str, temperatures))} C, {jobs} at a time")
     start = time.monotonic()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from bench.measure import MeasureError
 from bench.post import trim
-from bench.spice import run_ngspice
+from bench.spice import run_ngspice, signoff_inputs
 from bench.sweep import ROOT
 
 CODES = range(64)
@@ -50,14 +50,11 @@ def run_chunk(folder, index, codes, header, netlist):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run the bench through signoff", file=sys.stderr)
-        return 1
     # Each operating point takes several seconds, so the codes are split over processes run side by side.
     chunks = [list(CODES)[index::CHUNKS] for index in range(CHUNKS)]
     jobs = max(1, min(CHUNKS, len(os.sched_getaffinity(0))))
     try:
+        header, netlist = signoff_inputs(TrimDacError)
         with ThreadPoolExecutor(jobs) as pool:
             texts = list(pool.map(lambda args: run_chunk(folder, *args, header, netlist), enumerate(chunks)))
         figures = trim("\n".join(texts))

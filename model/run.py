@@ -1,9 +1,8 @@
-import os
 import subprocess
 from pathlib import Path
 
 from bench.measure import read_wrdata
-from bench.spice import run_ngspice
+from bench.spice import run_ngspice, signoff_inputs
 from bench.sweep import RUN_SECONDS, flagged_states, sequencer_text
 from model.fit import SPICE_TROUBLE, FitError, fit, model_card, run_blocks
 
@@ -22,14 +21,11 @@ ERRORS = (ModelError, FitError)
 
 def environment():
     """Header and netlist that signoff gave this run, and the corner's supply."""
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not os.environ.get(name)]
-    if missing:
-        raise ModelError(f"{', '.join(missing)} not set: run the bench through signoff")
+    header, netlist, vdd = signoff_inputs(ModelError, ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        return header, netlist, float(vdd)
     except ValueError:
-        raise ModelError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a voltage") from None
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd
+        raise ModelError(f"SIGNOFF_VDD is {vdd!r}, not a voltage") from None
 
 
 def compile_model(folder):
