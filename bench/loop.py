@@ -38,6 +38,14 @@ def loop_gain(driven, load, probe_current):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
+def opened_loop_gain(returned, injected):
+    """Loop gain of a loop broken at a high-impedance input: the returned voltage over the injected one,
+    inverted so that negative feedback starts near 0 deg."""
+    if injected == 0:
+        raise MeasureError("the injected side of the break holds no test signal")
+    return -returned / injected
+
+
 def phase_margin(frequency, gain):
     """Smallest phase margin over every 0 dB crossing of a negative-feedback loop gain, and its frequency."""
     if len(frequency) != len(gain) or len(gain) < 2:
@@ -63,24 +71,47 @@ def phase_margin(frequency, gain):
     return min(crossings)
 
 
+def margins(frequency, gain):
+    """Worst margin over every 0 dB crossing, as read and with the loop gain raised by 6 dB (x2)."""
+    margin, crossover = phase_margin(frequency, gain)
+    margin_6db, crossover_6db = phase_margin(frequency, [2 * value for value in gain])
+    return {"pm_deg": margin, "ugf_hz": crossover, "pm_6db_deg": margin_6db, "ugf_6db_hz": crossover_6db,
+            "dc_gain_db": 20 * math.log10(abs(gain[0]))}
+
+
+def probed_gain(folder, name):
+    frequency, (driven, load) = read_ac(folder / f"{name}_voltage.dat", 2)
+    frequency_current, (probe_current,) = read_ac(folder / f"{name}_current.dat", 1)
+    if frequency_current != frequency:
+        raise MeasureError("the two injections were run at different frequencies")
+    return frequency, [loop_gain(*values) for values in zip(driven, load, probe_current)]
+
+
+def opened_gain(folder, name):
+    frequency, (returned, injected) = read_ac(folder / f"{name}.dat", 2)
+    return frequency, [opened_loop_gain(*values) for values in zip(returned, injected)]
+
+
+USAGE = """usage: python3 -m bench.loop NAME           reads NAME_voltage.dat and NAME_current.dat (split node)
+       python3 -m bench.loop --opened NAME  reads NAME.dat, the returned and injected voltages (opened loop)"""
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m bench.loop NAME (reads NAME_voltage.dat and NAME_current.dat)", file=sys.stderr)
+    if len(argv) == 1 and not argv[0].startswith("-"):
+        read, name = probed_gain, argv[0]
+    elif len(argv) == 2 and argv[0] == "--opened":
+        read, name = opened_gain, argv[1]
+    else:
+        print(USAGE, file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        frequency, (driven, load) = read_ac(folder / f"{argv[0]}_voltage.dat", 2)
-        frequency_current, (probe_current,) = read_ac(folder / f"{argv[0]}_current.dat", 1)
-        if frequency_current != frequency:
-            raise MeasureError("the two injections were run at different frequencies")
-        gain = [loop_gain(*values) for values in zip(driven, load, probe_current)]
-        margin, crossover = phase_margin(frequency, gain)
+        figures = margins(*read(folder, name))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"pm_deg = {margin:.6g}")
-    print(f"ugf_hz = {crossover:.6g}")
-    print(f"dc_gain_db = {20 * math.log10(abs(gain[0])):.6g}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
     return 0
 
 

@@ -36,20 +36,15 @@ Rtrim3 TRIM3 0 1k
 Rtrim4 TRIM4 0 1k
 Rtrim5 TRIM5 DVDD 1k
 
+* The sheet resistance of rsil that the run saw, so a run with rsil moved after the corner's library shows it.
+.ac dec 40 1 1G
+.meas ac rsil_ohm_sq param='rsh_rsil'
+
 .control
 set num_threads=1
 save FBO FBI
-ac dec 40 1 1G
-
-* Loop gain is -FBO/FBI, so its phase starts near 0 deg.
-let loop_gain = -v(FBO)/v(FBI)
-let loop_gain_db = db(loop_gain)
-let loop_phase = 180/pi*cph(loop_gain)
-meas ac crossover when loop_gain_db=0
-meas ac crossover_phase find loop_phase at=crossover
-let phase_margin = 180 + crossover_phase
-echo "pm_deg = $&phase_margin"
-echo "ugf_hz = $&crossover"
+run
+wrdata regloop.dat v(FBO) v(FBI)
 .endc
 
 .end

@@ -1,5 +1,6 @@
 import cmath
 import math
+from pathlib import Path
 
 import pytest
 
@@ -135,3 +136,137 @@ def test_main_fails_on_a_bad_run(tmp_path, monkeypatch, capsys, garble):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loop.main(["coreloop"]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+# OPENED LOOP
+# The regulator and bleed benches break the loop at a gate and write the returned and injected voltages.
+
+def integrator_with_pole(f, pole=1e6):
+    # Poles at 1 Hz and 1 MHz, unity gain at the second, where the phase is -135 deg: 45 deg of margin.
+    return math.sqrt(2) * pole / ((1 + 1j * f) * (1 + 1j * f / pole))
+
+
+def write_opened(folder, name, gain, frequency=FREQUENCY):
+    # The injected side carries 1 V, and the returned side is inverted by the negative feedback.
+    lines = [f"{f:.12e} {-g.real:.12e} {-g.imag:.12e} {f:.12e} 1.0 0.0\n" for f, g in zip(frequency, gain)]
+    (folder / f"{name}.dat").write_text("".join(lines))
+
+
+def run_opened(folder, monkeypatch, capsys, name="regloop"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = loop.main(["--opened", name])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    return status, {key: float(value) for key, value in printed.items()}, captured.err
+
+
+def test_opened_loop_known_margin(tmp_path, monkeypatch, capsys):
+    write_opened(tmp_path, "regloop", [integrator_with_pole(f) for f in FREQUENCY])
+    status, printed, _ = run_opened(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert printed["pm_deg"] == pytest.approx(45.0, abs=0.1)
+    assert printed["ugf_hz"] == pytest.approx(1e6, rel=0.01)
+    # Twice the gain crosses at 1.540 x the pole: 90 - atan(1.540) = 33.0 deg.
+    ratio = math.sqrt((math.sqrt(33) - 1) / 2)
+    assert printed["pm_6db_deg"] == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.1)
+    assert printed["ugf_6db_hz"] == pytest.approx(ratio * 1e6, rel=0.01)
+
+
+def test_opened_loop_with_positive_feedback_fails(tmp_path, monkeypatch, capsys):
+    write_opened(tmp_path, "regloop", [-integrator_with_pole(f) for f in FREQUENCY])
+    status, _, error = run_opened(tmp_path, monkeypatch, capsys)
+    assert status == 1 and "negative feedback" in error
+
+
+def plateau_gain(f, scale=1.0):
+    # Dominant pole at 100 Hz, a zero at 1.4 MHz that levels the gain off at 0.714 (-2.9 dB), three poles at 20 MHz.
+    return scale * 1e4 * (1 + 1j * f / 1.4e6) / ((1 + 1j * f / 100) * (1 + 1j * f / 2e7) ** 3)
+
+
+def crossings_by_bisection(gain, low=1.0, high=1e9, steps=4000):
+    """Phase margin at every crossing of |gain| = 1, found on a fine grid and bisected."""
+    grid = [low * (high / low) ** (index / steps) for index in range(steps + 1)]
+    found = []
+    for left, right in zip(grid, grid[1:]):
+        if (abs(gain(left)) - 1) * (abs(gain(right)) - 1) < 0:
+            for _ in range(100):
+                middle = math.sqrt(left * right)
+                if (abs(gain(left)) - 1) * (abs(gain(middle)) - 1) <= 0:
+                    right = middle
+                else:
+                    left = middle
+            found.append((180 + math.degrees(cmath.phase(gain(left))), left))
+    return found
+
+
+def test_plateau_below_0db_crosses_again_only_with_6db_more(tmp_path, monkeypatch, capsys):
+    write_opened(tmp_path, "regloop", [plateau_gain(f) for f in FREQUENCY])
+    status, printed, _ = run_opened(tmp_path, monkeypatch, capsys)
+    assert status == 0
+
+    nominal = crossings_by_bisection(plateau_gain)
+    raised = crossings_by_bisection(lambda f: plateau_gain(f, 2.0))
+    assert len(nominal) == 1 and nominal[0][1] < 2e6
+    assert len(raised) == 1 and raised[0][1] > 5 * nominal[0][1]
+    assert printed["pm_deg"] == pytest.approx(nominal[0][0], abs=0.2)
+    assert printed["pm_6db_deg"] == pytest.approx(raised[0][0], abs=0.2)
+    assert printed["ugf_6db_hz"] == pytest.approx(raised[0][1], rel=0.02)
+    assert printed["pm_deg"] - printed["pm_6db_deg"] > 30
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_raised_loop_takes_the_worst_of_three_crossings_in_both_orders(order):
+    # The loop as read crosses once (150 deg). Raised by 6 dB it crosses three times, with 40, 60 and 70 deg.
+    first, last = (40.0, 70.0)[::order]
+    gain = [polar(10, -30), polar(0.8, -30), polar(0.8, first - 180), polar(0.4, first - 180),
+            polar(0.4, -120), polar(0.8, -120), polar(0.8, last - 180), polar(0.1, last - 180)]
+    frequency = [10.0 ** exponent for exponent in range(2, 10)]
+    figures = loop.margins(frequency, gain)
+    assert figures["pm_deg"] == pytest.approx(150.0)
+    assert figures["pm_6db_deg"] == pytest.approx(40.0)
+    # Log-interpolated between the points either side: 1.6 falling to 0.8, or 1.6 falling to 0.2.
+    expected = 10 ** (4 + math.log(1.6) / math.log(2)) if order == 1 else 10 ** (8 + math.log(1.6) / math.log(8))
+    assert figures["ugf_6db_hz"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("garble", ["missing", "text", "columns", "falling", "no_signal", "never_crosses_raised"])
+def test_opened_loop_fails_on_a_bad_run(tmp_path, monkeypatch, capsys, garble):
+    gain = [integrator_with_pole(f) for f in FREQUENCY]
+    if garble == "never_crosses_raised":
+        # Falls to 0.6 at 1 GHz: a crossing as read, none with 6 dB more.
+        gain = [max(0.6, 1e4 / f) + 0j for f in FREQUENCY]
+    write_opened(tmp_path, "regloop", gain)
+    path = tmp_path / "regloop.dat"
+    lines = path.read_text().splitlines()
+    if garble == "missing":
+        path.unlink()
+    elif garble == "text":
+        lines[10] = "frequency v(fbo) v(fbi)"
+    elif garble == "columns":
+        lines[10] += " 0.0"
+    elif garble == "falling":
+        lines[10], lines[11] = lines[11], lines[10]
+    elif garble == "no_signal":
+        words = lines[10].split()
+        lines[10] = " ".join(words[:4] + ["0.0", "0.0"])
+    if garble != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    status, printed, error = run_opened(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "error:" in error and "pm_deg" not in printed
+
+
+def test_opened_loop_usage():
+    assert loop.main(["--opened"]) == 2
+    assert loop.main(["--split", "regloop"]) == 2
+
+
+def test_recorded_plateau_run(monkeypatch, capsys):
+    # Every fourth frequency of the unmended regulator's run at fast_hot with rsil at 7.98 ohm/sq: the loop
+    # gain levels off 0.2 to 0.5 dB above 0 dB from 8 to 20 MHz, so the crossing that counts is the last one.
+    status, printed, _ = run_opened(Path(__file__).parent / "cases", monkeypatch, capsys, "regloop_rsil_high")
+    assert status == 0
+    assert printed["ugf_hz"] == pytest.approx(2.08e7, rel=0.02)
+    assert printed["pm_deg"] == pytest.approx(87.1, abs=0.5)
+    assert printed["pm_6db_deg"] == pytest.approx(30.9, abs=0.5)
+    assert printed["dc_gain_db"] == pytest.approx(76.2, abs=0.1)
