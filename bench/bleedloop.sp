@@ -15,7 +15,7 @@ Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 100
 
 * REGULATOR
-Xregulator VDD 0 VREF VREG REGFB REGFB regulator
+Xregulator VDD 0 VREF VREG REGFB REGFB VDD 0 regulator
 
 * CHOP 00, TRIM CODE 32
 Rchop0 CHOP0 0 1k

@@ -13,7 +13,7 @@ Vref vref_source 0 1.2
 Rref vref_source VREF 10k
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 100
-Xregulator VDD 0 VREF VREG REGFB REGFB regulator
+Xregulator VDD 0 VREF VREG REGFB REGFB VDD 0 regulator
 
 * CHOP 00, TRIM CODE 32
 Rchop0 CHOP0 0 1k

@@ -1,10 +1,10 @@
 * Betrim regulator
 
-.subckt regulator VDD VSS VREF VREG FBO FBI
+.subckt regulator VDD VSS VREF VREG FBO FBI ON ONB
 
 * BIAS
 * The bias current follows VDD and the rhigh corner (0.6 to 1.8 uA). Only the pair's gm moves with it, because the pair is mirror-loaded.
-XRB1 VDD bias1 VSS rhigh w=0.5u l=92u $ 8 x 272 kOhm, about 1 uA at 3.0 V
+XRB1 bias_top bias1 VSS rhigh w=0.5u l=92u $ 8 x 272 kOhm, about 1 uA at 3.0 V
 XRB2 bias1 bias2 VSS rhigh w=0.5u l=92u
 XRB3 bias2 bias3 VSS rhigh w=0.5u l=92u
 XRB4 bias3 bias4 VSS rhigh w=0.5u l=92u
@@ -27,13 +27,22 @@ XM4 gate mirror VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMP VREG gate VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ short for a small gate pole, 12 mV dropout at 85 uA, slow_cold
 
 * COMPENSATION
-* Rz sits on the VREG side of Cc. Its rsil has 0.23 pF to the substrate, which on the pass gate holds the
-* gate towards VSS rather than VDD and costs 2.7 dB of supply rejection at 100 kHz.
-XRZ VREG zero VSS rsil w=0.5u l=100u b=23 $ serpentine, about 33 kOhm, twice 1/gm of the pass device with the divider alone
+* Above the zero the loop gain levels off at about gm1 x Rz. gm1 follows the rhigh bias string, so Rz is rhigh
+* of the string's width and the product holds over the resistor corners, temperature and a skew of rsil.
+XRZ VREG zero VSS rhigh w=0.5u l=8u $ 24 kOhm, the loop gain 8 to 9 dB below 0 dB at 15 MHz with the sensor load
 XCC zero gate cap_cmim w=19u l=19u $ 0.54 pF
 XCB VREG VSS cap_cmim w=30u l=30u $ 1.35 pF, more lowers the output pole
 * Cff cancels the pole of the 240 kOhm tap with the pair's gate. Without it the phase margin drops by about 20 deg.
 XCF VREG FBO cap_cmim w=12u l=12u $ 0.22 pF
+
+* POWER-DOWN
+* ON low cuts the bias string and the tail and pulls the pass gate to VDD. The VREG pull-down is weak, so it
+* cannot fight the pass device while the gate is still on its way up. Leakage of the pass device sets the
+* off current, 0.2 to 1.7 nA at 85 C with the sensor on VREG.
+XSB bias_top ONB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNBOFF nbias ONB VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPGUP gate ON VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate at VDD within 0.1 us
+XNPD VREG ONB VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ VREG below 0.1 V 3 us after ON falls
 
 * DIVIDER
 * 40 RU over 40 RU, VREG = 2 x VREF, 2.5 uA
