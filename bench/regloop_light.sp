@@ -1,6 +1,9 @@
-* Betrim regulator loop gain with its divider alone as load
+* Betrim regulator loop gain before the core starts
 
 .param vdd=3.0
+.param dvdd=1.2
+
+.include ../spice/betrim.spice
 
 * SUPPLIES
 Vdd vdd_source 0 {vdd}
@@ -8,40 +11,64 @@ Rdd vdd_source vdd_package 10
 Ldd vdd_package VDD 1n
 Vref vref_source 0 1.2
 Rref vref_source VREF 10k
+Vdvdd dvdd_source 0 {dvdd}
+Rdvdd dvdd_source DVDD 100
 
 * LOOP OPENED AT FBO AND FBI
 * The inductor closes the loop for the operating point only, and the capacitor carries the test signal into FBI.
-Xregulator VDD 0 VREF VREG FBO FBI regulator
+Xregulator VDD 0 VREF VREG FBO FBI VDD 0 regulator
 Lbreak FBO FBI 1G
 Cinject inject FBI 1
 Vinject inject 0 dc 0 ac 1
 
-* LOAD
-* VREG carries nothing but the regulator's own divider (about 2.4 uA), the lightest load it can see.
-* With the core off the sensor still hangs about 2 pF on VREG near the crossover, but always together with
-* 2.1 to 4.5 uA in its VOUTN and bleed dividers, which about doubles the pass device's gm. A block deck
-* with the core held off gave 11 to 12 deg more margin than the divider alone, so the sensor is left out.
+* CHOP 00, TRIM CODE 32
+Rchop0 CHOP0 0 1k
+Rchop1 CHOP1 0 1k
+Rtrim0 TRIM0 0 1k
+Rtrim1 TRIM1 0 1k
+Rtrim2 TRIM2 0 1k
+Rtrim3 TRIM3 0 1k
+Rtrim4 TRIM4 0 1k
+Rtrim5 TRIM5 DVDD 1k
+
+* LEVEL SHIFTERS
+Xshift_chop0 CHOP0 C0 C0B DVDD VREG 0 level_shifter
+Xshift_chop1 CHOP1 C1 C1B DVDD VREG 0 level_shifter
+Xshift_trim0 TRIM0 T0 T0B DVDD VREG 0 level_shifter
+Xshift_trim1 TRIM1 T1 T1B DVDD VREG 0 level_shifter
+Xshift_trim2 TRIM2 T2 T2B DVDD VREG 0 level_shifter
+Xshift_trim3 TRIM3 T3 T3B DVDD VREG 0 level_shifter
+Xshift_trim4 TRIM4 T4 T4B DVDD VREG 0 level_shifter
+Xshift_trim5 TRIM5 T5 T5B DVDD VREG 0 level_shifter
+
+* CORE HELD OFF
+* The mirror gate line VBP is tied to VREG, which is where it sits before the core starts, so the mirror and
+* every copy carry no current. The leg drains (VBPO) are left on their own net, because joining them to VREG
+* would feed the legs past the mirror. The start-up leg still pulls on VBP and draws its current from VREG.
+Xdriver C1 C1B S1 S1B VREG 0 chop_driver
+Xcore VREG 0 C0 C0B C1 C1B S1 S1B legs_open VREG VBPC VBNC VOUTP IBL ptat_core
+Xbias VREG 0 VREG VBPC VBNC core_bias
+
+* BLEED AND OUTPUT
+Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP R0TOP R0TOP bleed
+Xoutput VOUTP VOUTN VREG 0 output_stage
+Cvoutp VOUTP 0 2p
+Cvoutn VOUTN 0 2p
 
 .control
 set num_threads=1
 
-* Nothing else draws from VDD, so this is the regulator's own current.
+* LOAD ON VREG
 op
-let regulator_current = -i(Vdd)*1e6
-echo "ireg_ua = $&regulator_current"
+let supply_current = -i(Vdd)*1e6
+let leg_current = @n.xbias.xns.nsg13_hv_nmos[ids]*1e6
+echo "idd_ua = $&supply_current"
+echo "startup_leg_ua = $&leg_current"
+echo "vreg_v = $&v(VREG)"
 
 save FBO FBI
 ac dec 40 1 1G
-
-* Loop gain is -FBO/FBI, so its phase starts near 0 deg.
-let loop_gain = -v(FBO)/v(FBI)
-let loop_gain_db = db(loop_gain)
-let loop_phase = 180/pi*cph(loop_gain)
-meas ac crossover when loop_gain_db=0
-meas ac crossover_phase find loop_phase at=crossover
-let phase_margin = 180 + crossover_phase
-echo "pm_deg = $&phase_margin"
-echo "ugf_hz = $&crossover"
+wrdata regloop_light.dat v(FBO) v(FBI)
 .endc
 
 .end
