@@ -9,6 +9,9 @@ from bench.measure import (DEGC_TOLERANCE, STATE_SECONDS, MeasureError, read_wrd
 from trim import SLOPE_V_PER_DEGC, reading_degc
 
 SUPPLY_LEVELS = (2.7, 3.0, 3.3, 3.6)
+ON_RISE = 5e-6
+VREG_ON_MIN = 2.3
+VREG_SETTLE_SHARE = 0.01
 STATES_PER_LEVEL = 5
 CHOP_EDGES = 4
 SETTLE_DEGC = 0.1
@@ -64,6 +67,20 @@ def chopsettle(time, positive, gate, regulated):
     figures.update({f"settle_edge{edge}_us": value * 1e6 for edge, value in enumerate(settles, 1)})
     figures.update({f"{name}_peak_mv": max(values, key=abs) * 1e3 for name, values in peaks.items()})
     return figures
+
+
+def regoff(time, regulated, positive, negative):
+    """How fast VREG and the CHOP 00 output settle after ON rises at ON_RISE: VREG within 1 % and
+    VOUTP - VOUTN within 1 C of their values at the end of the run."""
+    final = sample(time, regulated, time[-1])
+    if final < VREG_ON_MIN:
+        raise MeasureError(f"VREG is {final:.3f} V at the end of the run, so the regulator never came on")
+    vreg_settled, _ = settle_after(time, regulated, ON_RISE, time[-1], VREG_SETTLE_SHARE * final)
+    overshoot = max(value for at, value in zip(time, regulated) if at >= ON_RISE) - final
+    output = [high - low for high, low in zip(positive, negative)]
+    output_settled, _ = settle_after(time, output, ON_RISE, time[-1], DEGC_TOLERANCE * SLOPE_V_PER_DEGC)
+    return {"on_vreg_us": vreg_settled * 1e6, "on_vreg_overshoot_mv": overshoot * 1e3,
+            "on_output_us": output_settled * 1e6, "on_output_mv": output[-1] * 1e3}
 
 
 def trim_outputs(text):
@@ -128,7 +145,7 @@ def noise(frequency, density):
 
 
 BENCHES = {"startup": (startup, 4), "supply": (supply, 5), "chopsettle": (chopsettle, 3),
-           "noise": (noise, 1)}
+           "noise": (noise, 1), "regoff": (regoff, 3)}
 
 
 def run_temperature(bench):

@@ -231,3 +231,53 @@ def test_noise_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["noise"]) == 1
     assert "not finite" in capsys.readouterr().err
+
+
+def regulator_on(vreg_settle_us=1.0, output_settle_us=10.0, overshoot=0.03, output_final=0.92):
+    """VREG from 0 V to 2.4 V after ON rises at 5 us, with an overshoot that decays, and VOUTP - VOUTN
+    ringing down to output_final."""
+    def vreg(t):
+        if t < 5e-6:
+            return 0.0
+        after = t - 5e-6
+        return 2.4 + overshoot * math.exp(-(after - 0.5e-6) / 2e-7) if after > 0.5e-6 else 2.4 * after / 0.5e-6
+    def output(t):
+        return 0.0 if t < 5e-6 else output_final + 0.1 * math.exp(-(t - 5e-6) / (output_settle_us * 1e-6 / math.log(0.1 / 0.008)))
+    time, regulated = waveform(vreg, end_us=150.0, step_us=0.01)
+    _, positive = waveform(output, end_us=150.0, step_us=0.01)
+    return time, regulated, positive, [0.0] * len(time)
+
+
+def test_regoff_known_answer():
+    figures = post.regoff(*regulator_on())
+    # The output decays from 100 mV above its final value and enters the 8 mV band 10 us after ON.
+    assert figures["on_output_us"] == pytest.approx(10.0, abs=0.02)
+    assert figures["on_output_mv"] == pytest.approx(920.0, abs=0.01)
+    # VREG reaches 2.4 V at 0.5 us, 30 mV high, and falls inside 24 mV 0.5 + 0.2 x ln(30 / 24) us after ON.
+    assert figures["on_vreg_us"] == pytest.approx(0.5 + 0.2 * math.log(30 / 24), abs=0.02)
+    assert figures["on_vreg_overshoot_mv"] == pytest.approx(30.0, abs=2.0)
+
+
+@pytest.mark.parametrize("slow", ["vreg", "output"])
+def test_regoff_reads_each_settling_on_its_own(slow):
+    figures = post.regoff(*regulator_on(output_settle_us=20.0 if slow == "output" else 4.0,
+                                        overshoot=0.1 if slow == "vreg" else 0.03))
+    if slow == "output":
+        assert figures["on_output_us"] == pytest.approx(20.0, abs=0.02)
+        assert figures["on_vreg_us"] < 1.0
+    else:
+        assert figures["on_output_us"] == pytest.approx(4.0, abs=0.02)
+        assert figures["on_vreg_us"] == pytest.approx(0.5 + 0.2 * math.log(100 / 24), abs=0.02)
+
+
+def test_regoff_that_never_came_on_fails():
+    time, regulated, positive, negative = regulator_on()
+    with pytest.raises(post.MeasureError):
+        post.regoff(time, [0.0] * len(time), positive, negative)
+
+
+def test_regoff_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "regoff.dat").write_text("0 0 0 0 0 0\n1e-6 2.4 1e-6 0.9\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["regoff"]) == 1
+    assert "error:" in capsys.readouterr().err
