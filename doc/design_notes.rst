@@ -63,6 +63,37 @@ Bias resistor fed from VREG
   left the loaded operating point failing at slow_cold and in a false state at tt
   (VREG at 3.0 V, pass gate at 0 V). That change was dropped.
 
+Phase margin read at the first 0 dB crossing alone
+  regloop and bleedloop took the margin with a meas at the first 0 dB crossing, so a
+  loop gain that levels off near 0 dB and crosses again later went unseen. Both benches
+  now write the loop gain, and bench/loop.py reads every crossing, as it does for the
+  core loop. It prints the worst margin (pm_deg) and the worst margin with the loop gain
+  raised by 6 dB (pm_6db_deg).
+
+Loop gain level with 0 dB at fast_hot with rsil at its high extreme
+  Above the zero the loop gain levels off at about gm1 x Rz. gm1 followed the rhigh
+  bias string and Rz was rsil, and the kit's corners move the two layers together. The
+  new reading gave 112.4 deg at fast_hot but 47.4 deg with 6 dB more gain. With rsil
+  alone at 7.98 ohm/sq after fast_hot's library (rhigh at bcs) the loop gain stayed 0.2
+  to 0.5 dB above 0 dB from 10 to 20 MHz, the crossover moved from 6.9 to 21.6 MHz and
+  the margins fell to 84.1 and 29.5 deg. Rz is now rhigh of the bias string's width,
+  0.5 um x 8 um (about 24 kOhm), so gm1 x Rz holds over the rhigh corners and
+  temperature and no longer sees rsil. At 15 MHz the loop gain now lies 8.0 to 9.4 dB
+  below 0 dB at the three corners, and regloop gives 98.4, 102.3 and 93.4 deg at tt,
+  slow_cold and fast_hot, with 101.7, 107.5 and 94.3 deg at 6 dB more gain. The psr,
+  supply and startup benches read as before (31.1 dB at slow_cold, 0.57 mV of VREG
+  change at fast_hot, 45 us at slow_cold and -20 C).
+
+Light-load bench with the divider alone
+  regloop_light loaded the regulator with its own divider only, a load that never
+  occurs. The bench now builds the sensor level with VBP, the mirror gate line, tied to
+  VREG, which is where it sits before the core starts. The mirror and every copy then
+  carry nothing, while the dividers, the sensor's capacitance and the start-up leg
+  stay. The leg draws 12 to 15 uA from VREG in that state, and the bench gives 92.0,
+  98.8 and 82.9 deg at tt, slow_cold and fast_hot. With the divider alone the smaller
+  Rz gives 63.4, 69.2 and 59.0 deg (a block deck), against 65.5 to 67.3 deg with the
+  rsil Rz, because the zero now sits higher.
+
 Bleed and trim DAC
 ------------------
 
@@ -367,3 +398,10 @@ Changes to the plan
 - The trim procedure can be run a second time on readings taken at the codes it
   wrote, which moves a die by at most one code. This covers a DAC step up to 2.057 mV
   against the procedure's 2.0 mV.
+- The regulator's Miller zero resistor is rhigh, like its bias string, rather than
+  rsil (Loop gain level with 0 dB at fast_hot with rsil at its high extreme, above).
+- The regulator has two more ports, ON and ONB, from the VDD domain. ON low cuts the
+  bias string and the tail, pulls the pass gate to VDD and lets a weak NMOS pull VREG
+  to VSS. The regoff bench gives 0.35, 0.16 and 1.65 nA from VDD at tt, slow_cold and
+  fast_hot at 85 C with the sensor on VREG. After ON rises, VREG is within 1 % in 0.6
+  to 1.6 us and the output within 1 C in 10 to 16 us (CHOP 00).
