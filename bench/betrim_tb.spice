@@ -8,6 +8,10 @@ Rvref vref_src vref 10k
 Vdvdd dvdd_src 0 {dvdd}
 Rdvdd dvdd_src dvdd 100
 
+* ENABLE
+Ven en_src 0 {dvdd}
+Ren en_src en 1k
+
 * CHOP CLOCK
 * The deck includes the sequencer, or drives chop0_src and chop1_src itself.
 Rchop0 chop0_src chop0 1k
@@ -28,7 +32,7 @@ Rtrim4 trim4_src trim4 1k
 Rtrim5 trim5_src trim5 1k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 dvdd vref chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
+Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
 
 * ADC SAMPLING CAPACITORS
 * The ADC empties its 2 pF capacitors at each chop edge, connects them 20 ns later and

@@ -15,7 +15,7 @@ Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 100
 
 * REGULATOR
-Xregulator VDD 0 VREF VREG REGFB REGFB regulator
+Xregulator VDD 0 VREF VREG REGFB REGFB VDD 0 regulator
 
 * CHOP 00, TRIM CODE 32
 Rchop0 CHOP0 0 1k
@@ -44,7 +44,7 @@ Xcore VREG 0 C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VOUTP IBL ptat_core
 Xbias VREG 0 VBP VBPC VBNC core_bias
 
 * OUTPUT
-Xoutput VOUTP VOUTN VREG 0 output_stage
+Xoutput VOUTP VOUTN VREG 0 0 output_stage
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 

@@ -6,6 +6,7 @@
 .include ../spice/bleed.spice
 .include ../spice/output_stage.spice
 .include ../spice/regulator.spice
+.include ../spice/enable.spice
 .include ../spice/betrim.spice
 .param vdd=3.0 dvdd=1.2 code=32
 
@@ -27,7 +28,8 @@ Rtrim2 0 trim2 1k
 Rtrim3 0 trim3 1k
 Rtrim4 0 trim4 1k
 Rtrim5 dvdd trim5 1k
-Xdut vdd 0 dvdd vref chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
+Ren dvdd en 1k
+Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
 
 * ADC INPUTS HELD
 Cadcp voutp 0 2p

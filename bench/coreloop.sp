@@ -13,7 +13,7 @@ Vref vref_source 0 1.2
 Rref vref_source VREF 10k
 Vdvdd dvdd_source 0 {dvdd}
 Rdvdd dvdd_source DVDD 100
-Xregulator VDD 0 VREF VREG REGFB REGFB regulator
+Xregulator VDD 0 VREF VREG REGFB REGFB VDD 0 regulator
 
 * CHOP 00, TRIM CODE 32
 Rchop0 CHOP0 0 1k
@@ -46,7 +46,7 @@ Iprobe 0 VBPO dc 0 ac 0
 
 * BLEED AND OUTPUT
 Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP R0TOP R0TOP bleed
-Xoutput VOUTP VOUTN VREG 0 output_stage
+Xoutput VOUTP VOUTN VREG 0 0 output_stage
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 

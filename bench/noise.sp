@@ -19,7 +19,8 @@ Rtrim2 0 trim2 1k
 Rtrim3 0 trim3 1k
 Rtrim4 0 trim4 1k
 Rtrim5 dvdd trim5 1k
-Xdut vdd 0 dvdd vref chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
+Ren dvdd en 1k
+Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
 Cadcp voutp 0 2p
 Cadcn voutn 0 2p
 

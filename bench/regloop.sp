@@ -16,13 +16,13 @@ Rdvdd dvdd_source DVDD 100
 
 * LOOP OPENED AT FBO AND FBI
 * The inductor closes the loop for the operating point only, and the capacitor carries the test signal into FBI.
-Xregulator VDD 0 VREF VREG FBO FBI regulator
+Xregulator VDD 0 VREF VREG FBO FBI VDD 0 regulator
 Lbreak FBO FBI 1G
 Cinject inject FBI 1
 Vinject inject 0 dc 0 ac 1
 
 * SENSOR LOAD
-Xsensor VREG 0 DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN sensor
+Xsensor VREG 0 DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN 0 sensor
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 

@@ -11,7 +11,7 @@ Rref vref_source VREF 10k
 
 * LOOP OPENED AT FBO AND FBI
 * The inductor closes the loop for the operating point only, and the capacitor carries the test signal into FBI.
-Xregulator VDD 0 VREF VREG FBO FBI regulator
+Xregulator VDD 0 VREF VREG FBO FBI VDD 0 regulator
 Lbreak FBO FBI 1G
 Cinject inject FBI 1
 Vinject inject 0 dc 0 ac 1

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # MACRO MODEL
 # The Verilog-A model with its nominal parameters, placed twice: on the ADC load as the device under
 # test, and unloaded as the reference.
-MODEL_INSTANCE = ("N{name} vdd 0 dvdd vref chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 {voutp} {voutn} "
+MODEL_INSTANCE = ("N{name} vdd 0 dvdd vref dvdd chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 {voutp} {voutn} "
                   "betrim_nominal")
 
 RTL = ROOT / "rtl/sequencer.sv"

@@ -2,9 +2,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module betrim(VDD, VSS, DVDD, VREF, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VOUTP, VOUTN);
-    inout VDD, VSS, DVDD, VREF, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VOUTP, VOUTN;
-    electrical VDD, VSS, DVDD, VREF, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VOUTP, VOUTN;
+module betrim(VDD, VSS, DVDD, VREF, EN, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VOUTP, VOUTN);
+    inout VDD, VSS, DVDD, VREF, EN, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VOUTP, VOUTN;
+    electrical VDD, VSS, DVDD, VREF, EN, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VOUTP, VOUTN;
 
     // CORE
     parameter real nf = 1.018 from (0.5:2.0);               // emission coefficient at tnom
@@ -40,7 +40,7 @@ module betrim(VDD, VSS, DVDD, VREF, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TR
     parameter real cout = 20e-15 from [0:inf);              // wire load at each output
 
     real degc, dt, rscale, rptat, rout, r0, rth, vt, nft, iptat;
-    real vreg, code, ibleed;
+    real on, vreg, code, ibleed;
 
     analog begin
         degc = $temperature - `P_CELSIUS0;
@@ -51,14 +51,18 @@ module betrim(VDD, VSS, DVDD, VREF, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TR
         r0 = r0_units * ru * rscale;
         rth = voutn_units * ru * rscale;
 
+        // ENABLE
+        // The input NMOS switches near 0.6 V whatever DVDD is, so a pin that falls with DVDD turns the macro off.
+        on = 0.5 * (1 + tanh((V(EN, VSS) - 0.6) / 0.02));
+
         // PTAT CURRENT
         // CODATA 2018 k/q, as in the fit: the constants file's older values are 1 ppm off.
         vt = 1.380649e-23 / 1.602176634e-19 * $temperature;
         nft = nf * (1 + tnf * dt);
-        iptat = nft * vt * ln(area_ratio) / rptat;
+        iptat = on * nft * vt * ln(area_ratio) / rptat;
 
         // REGULATED RAIL
-        vreg = (vreg_gain * V(VREF, VSS) + vreg_line * (V(VDD, VSS) - vdd_nom)) * (1 + vreg_tc * dt);
+        vreg = on * (vreg_gain * V(VREF, VSS) + vreg_line * (V(VDD, VSS) - vdd_nom)) * (1 + vreg_tc * dt);
 
         // TRIM CODE
         // Each bit is a steep but smooth threshold at DVDD/2, flat at the logic levels.
@@ -78,6 +82,7 @@ module betrim(VDD, VSS, DVDD, VREF, CHOP0, CHOP1, TRIM0, TRIM1, TRIM2, TRIM3, TR
         I(VOUTN, VSS) <+ (V(VOUTN, VSS) - voutn_ratio * vreg) / rth + cout * ddt(V(VOUTN, VSS));
 
         // The chop inputs only load their drivers: the model is the mean of the four states.
+        I(EN, VSS) <+ 0;
         I(CHOP0, VSS) <+ 0;
         I(CHOP1, VSS) <+ 0;
     end

@@ -96,9 +96,9 @@ def output_deck(header, netlist, temperatures=FIT_DEGC):
     body = f"""
 Vreg vreg 0 {VREG_NOMINAL}
 Vregb vregb 0 {VREG_NOMINAL}
-XOUTA voutpa voutna vreg 0 output_stage
+XOUTA voutpa voutna vreg 0 0 output_stage
 Vpa voutpa 0 {nominal_voutp(27):.6f}
-XOUTB voutpb voutnb vregb 0 output_stage
+XOUTB voutpb voutnb vregb 0 0 output_stage
 Vpb voutpb 0 {nominal_voutp(27):.6f}
 Vnb voutnb 0 {VOUTN_HELD}
 """
@@ -142,7 +142,7 @@ def regulator_deck(header, netlist, load, temperatures=FIT_DEGC):
     lines = [f"Vref vref 0 {VREF}"]
     for index, vdd in enumerate(REGULATOR_VDD):
         lines += [f"Vdd{index} vdd{index} 0 {vdd}",
-                  f"XREG{index} vdd{index} 0 vref vreg{index} fb{index} fb{index} regulator",
+                  f"XREG{index} vdd{index} 0 vref vreg{index} fb{index} fb{index} vdd{index} 0 regulator",
                   f"Iload{index} vreg{index} 0 {load[temperatures[0]]:.6e}"]
     steps = {degc: ([f"alter iload{index} dc={load[degc]:.6e}" for index in range(len(REGULATOR_VDD))],
                     {f"vreg{index}": f"v(vreg{index})" for index in range(len(REGULATOR_VDD))}) for degc in temperatures}

@@ -8,7 +8,7 @@ from model.fit import SPICE_TROUBLE, FitError, fit, model_card, run_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "betrim.va"
-PINS = "VDD VSS DVDD VREF CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN"
+PINS = "VDD VSS DVDD VREF EN CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN"
 STATIC_CHOP = "Vchop0 chop0_src 0 0\nVchop1 chop1_src 0 0"
 
 

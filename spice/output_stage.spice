@@ -1,6 +1,6 @@
 * Betrim output stage
 
-.subckt output_stage VOUTP VOUTN VREG VSS
+.subckt output_stage VOUTP VOUTN VREG VSS ONB
 
 * ROUT
 * 20.75 RU from VOUTP to VSS, so N x Rout/Rptat = 41.5, which sets 8.0 mV/C with N = 2 and Rptat = 1 RU
@@ -125,6 +125,11 @@ XRD89 div88 div89 VSS rhigh w=2u l=16u
 XRD90 div89 div90 VSS rhigh w=2u l=16u
 XRD91 div90 div91 VSS rhigh w=2u l=16u
 XRD92 div91 VSS VSS rhigh w=2u l=16u
+
+* OFF-MODE PULL-DOWNS
+* Driven from the VDD domain, because VREG is down in the off mode.
+XMO1 VOUTP ONB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMO2 VOUTN ONB VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRING
 XCW1 VOUTP VSS cparasitic c=20f $ estimated wire load, VOUTP to the macro edge

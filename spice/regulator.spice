@@ -1,10 +1,11 @@
 * Betrim regulator
 
-.subckt regulator VDD VSS VREF VREG FBO FBI
+.subckt regulator VDD VSS VREF VREG FBO FBI ON ONB
 
 * BIAS
 * The bias current follows VDD and the rhigh corner (0.6 to 1.8 uA). Only the pair's gm moves with it, because the pair is mirror-loaded.
-XRB1 VDD bias1 VSS rhigh w=0.5u l=92u $ 8 x 272 kOhm, about 1 uA at 3.0 V
+XMS bias0 ONB VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts the bias in the off mode
+XRB1 bias0 bias1 VSS rhigh w=0.5u l=92u $ 8 x 272 kOhm, about 1 uA at 3.0 V
 XRB2 bias1 bias2 VSS rhigh w=0.5u l=92u
 XRB3 bias2 bias3 VSS rhigh w=0.5u l=92u
 XRB4 bias3 bias4 VSS rhigh w=0.5u l=92u
@@ -117,6 +118,11 @@ XR1_37 lower36 lower37 VSS rhigh w=2u l=16u
 XR1_38 lower37 lower38 VSS rhigh w=2u l=16u
 XR1_39 lower38 lower39 VSS rhigh w=2u l=16u
 XR1_40 lower39 VSS VSS rhigh w=2u l=16u
+
+* POWER-DOWN
+* With the bias cut the pass gate is pulled to VDD, and only then can the weak device discharge VREG.
+XMU gate ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD VREG ONB VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, a few uA
 
 * WIRING
 XCW1 gate VSS cparasitic c=20f $ estimated wire load

@@ -1,6 +1,6 @@
 * Betrim sensor, every block on VREG
 
-.subckt sensor VREG VSS DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN
+.subckt sensor VREG VSS DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN ONB
 
 * LEVEL SHIFTERS
 XLS0 CHOP0 C0 C0B DVDD VREG VSS level_shifter
@@ -23,6 +23,6 @@ XBIAS VREG VSS VBP VBPC VBNC core_bias
 XBLEED VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP R0TOP R0TOP bleed
 
 * OUTPUT
-XOUT VOUTP VOUTN VREG VSS output_stage
+XOUT VOUTP VOUTN VREG VSS ONB output_stage
 
 .ends sensor

@@ -28,7 +28,7 @@ def osdi(tmp_path_factory):
     return run.compile_model(tmp_path_factory.mktemp("model"))
 
 
-def dc(folder, osdi, code, vdd, load=None):
+def dc(folder, osdi, code, vdd, load=None, enable=1.2):
     trims = " ".join(f"t{bit}" for bit in range(6))
     sources = "\n".join(f"Vt{bit} t{bit} 0 {1.2 if (code >> bit) & 1 else 0}" for bit in range(6))
     loads = f"Rp voutp 0 {load}\nRn voutn 0 {load}" if load else ""
@@ -37,10 +37,11 @@ def dc(folder, osdi, code, vdd, load=None):
 Vdd vdd 0 {vdd}
 Vref vref 0 1.2
 Vdvdd dvdd 0 1.2
+Ven en 0 {enable}
 Vc0 c0 0 1.2
 Vc1 c1 0 0
 {sources}
-Xdut vdd 0 dvdd vref c0 c1 {trims} voutp voutn betrim
+Xdut vdd 0 dvdd vref en c0 c1 {trims} voutp voutn betrim
 {loads}
 .control
 pre_osdi {osdi}
@@ -77,6 +78,12 @@ def test_outputs_have_the_fitted_source_resistances(tmp_path, osdi):
         rout, rth = PARAMS["rout_units"] * ru, PARAMS["voutn_units"] * ru
         assert high == pytest.approx(open_high * load / (load + rout), abs=2e-6)
         assert low == pytest.approx(open_low * load / (load + rth), abs=2e-6)
+
+
+@pytest.mark.parametrize("enable", [0.0, 0.3])
+def test_outputs_fall_to_zero_with_enable_low(tmp_path, osdi, enable):
+    _, positive, negative = dc(tmp_path, osdi, 32, 3.6, enable=enable)
+    assert max(map(abs, positive + negative)) < 1e-3
 
 
 def test_a_broken_source_fails_to_compile(tmp_path, monkeypatch):
