@@ -5,8 +5,7 @@ import sys
 from pathlib import Path
 
 from bench.measure import SAMPLE_BEFORE_EDGE, STATE_SECONDS, MeasureError, read_wrdata, sample
-from bench.spice import SPICE_TROUBLE
-from model.run import ModelError, compile_model
+from bench.spice import SPICE_TROUBLE, ModelError, compile_model
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -3,8 +3,24 @@ import re
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCE = ROOT / "model" / "betrim.va"
+
 SPICE_TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                            r"Unable to open|no such command|is not a valid", re.M)
+
+
+class ModelError(RuntimeError):
+    """The model did not compile or did not run through."""
+
+
+def compile_model(folder, source=MODEL_SOURCE):
+    """The OSDI library of the Verilog-A model, compiled into folder."""
+    target = Path(folder).resolve() / "betrim.osdi"
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode or not target.is_file():
+        raise ModelError(f"openvaf failed on {source.name} (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
+    return target
 
 
 def run_ngspice(folder, name, text, failure, trouble=SPICE_TROUBLE):

@@ -13,8 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-20, -10, 0, 10, 20, 30, 37, 40, 50, 60, 70, 80, 85)
 RANGE_DEGC = (-20, 85)
 STATE_NAMES = ("00", "01", "11", "10")
-# Four 5 us states, and 50 ns more so that the run holds the edge that ends the fourth sample_valid.
-RUN_SECONDS = 20.05e-6
+# The first state starts from the operating point rather than from an edge, so a run holds five 5 us
+# states and the readings take the last four, which follow every chop edge (CHOP1 falling into 00 too).
+# The 50 ns more hold the edge that ends the last sample_valid.
+STATES = 5
+RUN_SECONDS = STATES * 5e-6 + 50e-9
 JOBS_VARIABLE = "BETRIM_JOBS"
 SEQUENCER_VVP = "build/rtl/sequencer.vvp"
 
@@ -31,13 +34,20 @@ def sequencer_text():
 
 
 def flagged_states(path):
-    """The four state outputs of a run, sampled where sample_valid says. The fourth must come with avg_valid."""
+    """The four state outputs of a run, ordered as STATE_NAMES, from the last four of its STATES samples.
+
+    The samples are taken where sample_valid says, the sequencer steps the states in STATE_NAMES order from
+    reset, and the last sample must come with avg_valid."""
     time, (positive, negative, sample_valid, avg_valid) = read_wrdata(path, 4)
     samples = flagged_samples(time, positive, negative, sample_valid, avg_valid)
-    if len(samples) != 4:
-        raise MeasureError(f"{path} holds {len(samples)} flagged samples, not the four states")
+    if len(samples) != STATES:
+        raise MeasureError(f"{path} holds {len(samples)} flagged samples, not {STATES} states")
+    if not samples[-1][2]:
+        raise MeasureError(f"{path}: the last sample comes without avg_valid")
     flagged_readings(samples)
-    return [output for _, output, _ in samples]
+    first = len(samples) - len(STATE_NAMES)
+    held = {STATE_NAMES[index % len(STATE_NAMES)]: samples[index][1] for index in range(first, len(samples))}
+    return [held[name] for name in STATE_NAMES]
 
 
 def deck(code, degc, header, netlist):

@@ -7,9 +7,8 @@ from pathlib import Path
 import numpy
 
 from bench.measure import MeasureError, one_point_errors, read_rows, slope, worst
-from bench.spice import run_ngspice
+from bench.spice import ModelError, compile_model, run_ngspice
 from model.fit import SPICE_TROUBLE
-from model.run import ModelError, compile_model
 from trim import NOMINAL_CODE, TRIM_DEGC, TrimError, trim_code
 
 SEED = 1

@@ -1,19 +1,13 @@
-import subprocess
 from pathlib import Path
 
 from bench.measure import read_wrdata
-from bench.spice import run_ngspice, signoff_inputs
+from bench.spice import ModelError, compile_model, run_ngspice, signoff_inputs
 from bench.sweep import RUN_SECONDS, flagged_states, sequencer_text
 from model.fit import SPICE_TROUBLE, FitError, fit, model_card, run_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = ROOT / "model" / "betrim.va"
 PINS = "VDD VSS DVDD VREF EN CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN"
 STATIC_CHOP = "Vchop0 chop0_src 0 0\nVchop1 chop1_src 0 0"
-
-
-class ModelError(RuntimeError):
-    """The model did not compile or did not run through."""
 
 
 ERRORS = (ModelError, FitError)
@@ -26,15 +20,6 @@ def environment():
         return header, netlist, float(vdd)
     except ValueError:
         raise ModelError(f"SIGNOFF_VDD is {vdd!r}, not a voltage") from None
-
-
-def compile_model(folder):
-    """The OSDI library of the model, compiled into folder."""
-    target = Path(folder).resolve() / "betrim.osdi"
-    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
-    if done.returncode or not target.is_file():
-        raise ModelError(f"openvaf failed on {SOURCE.name} (exit {done.returncode}): {(done.stdout + done.stderr).strip()[-400:]}")
-    return target
 
 
 def wrapper(params):

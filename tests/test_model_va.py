@@ -86,9 +86,8 @@ def test_outputs_fall_to_zero_with_enable_low(tmp_path, osdi, enable):
     assert max(map(abs, positive + negative)) < 1e-3
 
 
-def test_a_broken_source_fails_to_compile(tmp_path, monkeypatch):
+def test_a_broken_source_fails_to_compile(tmp_path):
     broken = tmp_path / "broken.va"
     broken.write_text("module broken(a); inout a; electrical a; analog begin V(a) <+ undefined_name; end endmodule\n")
-    monkeypatch.setattr(run, "SOURCE", broken)
     with pytest.raises(run.ModelError, match="openvaf failed"):
-        run.compile_model(tmp_path)
+        run.compile_model(tmp_path, broken)

@@ -176,3 +176,37 @@ def test_fewer_temperatures(fake, capsys):
                                   ["-20", "37", "37", "85"]])
 def test_bad_temperatures_fail(fake, argv):
     assert sweep.main(argv) == 2
+
+
+def write_states(path, values, averaged):
+    """A wrdata file of len(values) 5 us states: VOUTP - VOUTN is values[state], sample_valid is high in the
+    last microsecond of each state, avg_valid in the states listed in averaged."""
+    rows = []
+    for step in range(len(values) * 500 + 6):
+        moment = step * 0.01e-6
+        state = min(int(moment / 5e-6 + 1e-9), len(values) - 1)
+        valid = 1.0 if step < len(values) * 500 and moment - state * 5e-6 >= 4e-6 - 1e-12 else 0.0
+        average = 1.0 if state in averaged else 0.0
+        rows.append(f"{moment:.6e} {0.52 + values[state]:.9e} {moment:.6e} 0.52 {moment:.6e} {valid} {moment:.6e} {average}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_states_come_from_the_last_four_samples_in_gray_order(tmp_path):
+    path = tmp_path / "run.dat"
+    # States 00 01 11 10 00: the first 00 follows the operating point and must not be read.
+    write_states(path, [0.9, 0.1, 0.3, 0.4, 0.5], {3, 4})
+    assert sweep.flagged_states(path) == pytest.approx([0.5, 0.1, 0.3, 0.4], abs=1e-6)
+
+
+def test_a_run_of_four_states_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    write_states(path, [0.1, 0.2, 0.3, 0.4], {3})
+    with pytest.raises(sweep.MeasureError, match="not 5 states"):
+        sweep.flagged_states(path)
+
+
+def test_a_last_sample_without_avg_valid_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    write_states(path, [0.1, 0.2, 0.3, 0.4, 0.5], {3})
+    with pytest.raises(sweep.MeasureError, match="without avg_valid"):
+        sweep.flagged_states(path)
