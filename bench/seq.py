@@ -5,9 +5,8 @@ import sys
 from pathlib import Path
 
 from bench.measure import SAMPLE_BEFORE_EDGE, STATE_SECONDS, MeasureError, read_wrdata, sample
-from bench.spice import SPICE_TROUBLE, ModelError, compile_model
+from bench.spice import ROOT, SPICE_TROUBLE, ModelError, compile_model
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # MACRO MODEL
 # The Verilog-A model with its nominal parameters, placed twice: on the ADC load as the device under

@@ -5,11 +5,10 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from bench.flags import flagged_readings, flagged_samples
-from bench.spice import run_ngspice, signoff_inputs
+from bench.spice import ROOT, run_ngspice, signoff_inputs
 from bench.measure import MeasureError, four_state_means, one_point_errors, read_wrdata, slope, two_point_errors, worst
 from trim import LSB_V, NOMINAL_CODE, TRIM_DEGC, TrimError, nominal_output, trim_code
 
-ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-20, -10, 0, 10, 20, 30, 37, 40, 50, 60, 70, 80, 85)
 RANGE_DEGC = (-20, 85)
 STATE_NAMES = ("00", "01", "11", "10")

@@ -1,11 +1,10 @@
 from pathlib import Path
 
 from bench.measure import read_wrdata
-from bench.spice import ModelError, compile_model, run_ngspice, signoff_inputs
+from bench.spice import ROOT, ModelError, compile_model, run_ngspice, signoff_inputs
 from bench.sweep import RUN_SECONDS, flagged_states, sequencer_text
 from model.fit import SPICE_TROUBLE, FitError, fit, model_card, run_blocks
 
-ROOT = Path(__file__).resolve().parent.parent
 PINS = "VDD VSS DVDD VREF EN CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN"
 STATIC_CHOP = "Vchop0 chop0_src 0 0\nVchop1 chop1_src 0 0"
 
