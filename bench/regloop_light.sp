@@ -51,7 +51,7 @@ Xbias VREG 0 VREG VBPC VBNC core_bias
 
 * BLEED AND OUTPUT
 Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP R0TOP R0TOP bleed
-Xoutput VOUTP VOUTN VREG 0 output_stage
+Xoutput VOUTP VOUTN VREG 0 0 output_stage
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 

@@ -23,7 +23,7 @@ Ronb onb_source ONB 1k
 Xregulator VDD 0 VREF VREG FB FB ON ONB regulator
 
 * SENSOR, CHOP 00, TRIM CODE 32
-Xsensor VREG 0 DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN sensor
+Xsensor VREG 0 DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN ONB sensor
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 Rchop0 CHOP0 0 1k

@@ -96,9 +96,9 @@ def output_deck(header, netlist, temperatures=FIT_DEGC):
     body = f"""
 Vreg vreg 0 {VREG_NOMINAL}
 Vregb vregb 0 {VREG_NOMINAL}
-XOUTA voutpa voutna vreg 0 output_stage
+XOUTA voutpa voutna vreg 0 0 output_stage
 Vpa voutpa 0 {nominal_voutp(27):.6f}
-XOUTB voutpb voutnb vregb 0 output_stage
+XOUTB voutpb voutnb vregb 0 0 output_stage
 Vpb voutpb 0 {nominal_voutp(27):.6f}
 Vnb voutnb 0 {VOUTN_HELD}
 """
