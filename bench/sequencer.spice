@@ -17,7 +17,9 @@
 * from the start and the registers would stay unknown until a clock edge came in reset.
 Vseq_clk seq_clk_a 0 PULSE(0 1 999.5n 1n 1n 499n 1u)
 Vseq_rst seq_rst_a 0 PWL(0 1 1n 0 499.5n 0 500.5n 1)
-Vseq_en seq_en_a 0 1
+* en is held high through 1 kOhm, so a deck that drives seq_en_a from a source of its own overrides it.
+Vseq_en seq_en_hold 0 1
+Rseq_en seq_en_hold seq_en_a 1k
 Vseq_s11 seq_s11_a 0 {floor(seq_settle/2048)-2*floor(seq_settle/4096)}
 Vseq_s10 seq_s10_a 0 {floor(seq_settle/1024)-2*floor(seq_settle/2048)}
 Vseq_s9 seq_s9_a 0 {floor(seq_settle/512)-2*floor(seq_settle/1024)}
