@@ -65,9 +65,15 @@ XRU38 up37 up38 VSS rhigh w=0.5u l=92u
 XRU39 up38 up39 VSS rhigh w=0.5u l=92u
 XRU40 up39 DOWN VSS rhigh w=0.5u l=92u
 
+* SUPPLY RAMP
+* DOWN lags VDD through the pull-up while VDD ramps, and ON rose to 1.08 V during a 10 us ramp at tt, which
+* started the regulator. The capacitor holds DOWN near VDD and the first inverter is skewed low, so ON stays
+* under 0.2 V for ramps of 1 to 10 us.
+XCU VDD DOWN cap_cmim w=8u l=8u $ about 0.1 pF
+
 * BUFFERS
-XMP1 ON DOWN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN1 ON DOWN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1 ON DOWN VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, ON still rises in 25 ns
+XMN1 ON DOWN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds ON low while DOWN lags
 XMP2 ONB ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN2 ONB ON VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
