@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from bench.flags import flagged_readings, flagged_samples
+from bench.offmode import enable
 from bench.measure import (DEGC_TOLERANCE, STATE_SECONDS, MeasureError, read_wrdata, sample, sample_times, settle_after,
                            settle_time)
 from trim import SLOPE_V_PER_DEGC, reading_degc
@@ -128,12 +129,12 @@ def noise(frequency, density):
 
 
 BENCHES = {"startup": (startup, 4), "supply": (supply, 5), "chopsettle": (chopsettle, 3),
-           "noise": (noise, 1)}
+           "noise": (noise, 1), "enable": (enable, 13)}
 
 
 def run_temperature(bench):
     """The run's temperature for the benches that need it, from signoff's environment."""
-    if bench != "startup":
+    if bench not in ("startup", "enable"):
         return ()
     try:
         return (float(os.environ["SIGNOFF_TEMP"]),)
