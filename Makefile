@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DUMMIES := rows
 
 .PHONY: setup test unit layout extracted layout-plot signoff sweep plots crossings clean sequencer-vvp seq-chop \
-	model model-fits model-transfer model-dies model-supply noise die results-table
+	model model-fits model-transfer model-dies model-supply noise die off-current results-table
 
 setup:
 	@for tool in ngspice signoff patch klayout iverilog vvp openvaf yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -110,6 +110,14 @@ noise: setup extracted
 # Two seeded dies over temperature, for the datasheet's four-state curves (records/).
 die: setup extracted sequencer-vvp
 	BETRIM_JOBS=2 signoff sim records/betrim.toml die --corner tt --samples 2 --out build/records/die
+
+# The off current from -20 to 85 C at three corners, and its plot for the datasheet (records/).
+OFF_CURRENT := build/records/off_current
+off-current: setup extracted
+	for corner in tt slow_cold fast_hot; do \
+		BETRIM_JOBS=2 signoff sim records/betrim.toml off_current --corner $$corner --out $(OFF_CURRENT)/$$corner || exit 1; \
+	done
+	MPLBACKEND=Agg PYTHONPATH=. $(PYTHON) scripts/plots.py --off-current $(OFF_CURRENT)
 
 # Each block's shortest bench at the corner crossings, outside CI (crossings/).
 crossings: setup extracted

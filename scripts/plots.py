@@ -104,13 +104,32 @@ def rejection(spec):
            "Supply rejection, CHOP 00, 37 C (core extracted)", "supply_rejection.png", grid="both")
 
 
+def off_current(record):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        rows = sweep_rows(record / corner / "spec" / "off_current" / corner / "off_current.csv")
+        axes.semilogy([float(row["degc"]) for row in rows], [float(row["off_na"]) for row in rows], marker=".",
+                      label=corner)
+    axes.axhline(100, color="red", linewidth=0.8)
+    axes.axhline(10, color="grey", linewidth=0.8, linestyle="--")
+    finish(figure, axes, "temperature (C)", "VDD current (nA)", "Off current, EN low and DVDD up (core extracted)",
+           "off_current.png", grid="both")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="The datasheet's curves from a signoff run and the die record.")
-    parser.add_argument("spec", type=Path, help="spec folder of signoff run signoff/betrim.toml")
-    parser.add_argument("die", type=Path, help="run folder of one die of the die record")
+    parser = argparse.ArgumentParser(description="The datasheet's curves from a signoff run and the records.")
+    parser.add_argument("spec", type=Path, nargs="?", help="spec folder of signoff run signoff/betrim.toml")
+    parser.add_argument("die", type=Path, nargs="?", help="run folder of one die of the die record")
     parser.add_argument("--label", default="one seeded die")
+    parser.add_argument("--off-current", type=Path, help="folder of the off-current record (make off-current)")
     arguments = parser.parse_args()
+    if arguments.die is None and (arguments.spec is not None or arguments.off_current is None):
+        parser.error("give the spec folder and the die, or --off-current")
     PLOTS.mkdir(parents=True, exist_ok=True)
+    if arguments.off_current is not None:
+        off_current(arguments.off_current)
+    if arguments.spec is None:
+        return
     curves(arguments.die, arguments.label)
     errors(arguments.spec)
     startup(arguments.spec)
