@@ -61,6 +61,10 @@ Pins
      - input
      - 1.2 V
      - bandgap reference, drives gates only
+   * - EN
+     - input
+     - DVDD logic
+     - 1 turns the macro on, 0 or DVDD down turns it off, 4.4 MΩ pull-down
    * - CHOP[1:0]
      - input
      - DVDD logic
@@ -323,6 +327,26 @@ it gives 0.61 mV rms (0.076 °C) on one reading, most of it flicker noise below
 mirror and the legs above the chop rate, which a static .noise run cannot show, so
 the estimate is high for those devices. It leaves out the noise of VREF, the other
 three states and the ends of the temperature range.
+
+Off mode
+--------
+
+With EN at 0, or with DVDD down while EN is 1, the regulator is off, VREG is held
+at VSS and VOUTP and VOUTN are pulled to VSS. The EN input runs on VDD and holds no
+state, so the macro turns off whenever EN's driver loses DVDD. While EN is 1 the
+input draws 0.16 to 0.46 µA from VDD through its pull-up, and its pull-down takes
+0.27 µA from EN's driver at 1.2 V.
+
+The VDD current with EN at 0 and DVDD up is 0.48 to 2.2 nA from -20 to 85 °C at the
+three corners (``make off-current``, mean over 35 to 40 µs after a 10 µs supply
+ramp). The enable bench gives 1.2 to 2.3 nA at 85 °C 10 to 15 µs after the ramp with
+DVDD down, and 2.4 to 3.4 nA 15 to 20 µs after DVDD falls with EN at 1, when VREG is
+still discharging. Both are held below 100 nA at 85 °C. After EN rises the
+sequencer steps from the next clock edge, the first reading comes 19.8 µs later, and
+the reading is within 1 °C of its final value after 24.8 to 34.8 µs at -20 and
+85 °C at every corner (enable bench, extracted core).
+
+.. image:: plots/off_current.png
 
 Records on the model
 --------------------

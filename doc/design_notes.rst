@@ -341,6 +341,42 @@ Configurations run one after the other
   began. The first configuration and its ``echo`` are now grouped, so both run side
   by side.
 
+Enable input and off mode
+-------------------------
+
+ON rose to VDD during the supply ramp
+  The first run of the enable bench at tt showed ON at 1.08 V while VDD passed 1 V in
+  its 10 us ramp, with EN and DVDD at 0. DOWN follows VDD only through the 11 MOhm
+  pull-up, so it lagged by about 0.4 V, and the first inverter's 1 um / 0.5 um PMOS
+  pulled ON up. The regulator ran for about a microsecond (VREG 0.64 V, 2.5 uA from
+  VDD). A 0.1 pF cmim from VDD to DOWN now holds DOWN near VDD, and the first inverter
+  is skewed low (PMOS 0.3 um / 2 um, NMOS 1 um / 0.5 um). A block deck of the enable
+  stage gives ON under 30 mV for 1 and 10 us ramps at every corner, where a 1 us ramp
+  took ON to VDD before. In the enable bench ON peaks at 0.10 to 0.18 V in the first
+  3 us of the ramp, where VDD is too low for any block to start.
+
+Off current still falling 10 us after the ramp
+  The capacitor slows DOWN's last approach to VDD through the pull-up, and the VDD
+  current falls from 11 to 17 nA 2.5 to 5 us after the ramp to 1 to 3 nA 10 us after
+  it. The off current is the mean from 10 to 15 us after the ramp, and the bench
+  prints how far it falls across that window (off_drift_na, -0.09 nA at fast_hot and
+  85 C, -1.16 nA at slow_cold and -20 C).
+
+Slow turn-off of the regulator when DVDD falls
+  With EN high, DOWN rises through the pull-up once DVDD falls, and ON falls within
+  about 1.5 us. The regulator's first-cut power-down then lets VREG down through its
+  0.3 um / 10 um device, and VREG is still at 1.0 to 4.4 mV 20 us after DVDD falls.
+  The largest part of the VDD current left in the last window is the tail of the pass-
+  gate pull-up (about 1.2 of 3.4 nA at fast_hot and 85 C, beside 0.66 nA of pass-
+  device leakage), and the current still falls by 0.27 to 1.44 nA across the window
+  (dvdd_off_drift_na). The bench keeps that window at 15 to 20 us after DVDD falls
+  while the regulator's power-down is replaced.
+
+VREG of 0.2 V early in the supply ramp
+  While VDD is below about 0.9 V the pass gate is not yet pulled up, and VREG reaches
+  0.16 to 0.22 V in the first 3 us of the ramp with EN at 0. Nothing on VREG starts at
+  that level, and VREG is back under 0.2 mV within 2.5 us of the end of the ramp.
+
 Changes to the plan
 -------------------
 
@@ -367,3 +403,7 @@ Changes to the plan
 - The trim procedure can be run a second time on readings taken at the codes it
   wrote, which moves a die by at most one code. This covers a DAC step up to 2.057 mV
   against the procedure's 2.0 mV.
+- The EN stage has a 0.1 pF capacitor from VDD to DOWN and a first inverter skewed
+  low (ON rose to VDD during the supply ramp, above).
+- The sequencer's en is held high through 1 kOhm in its fragment, so that the enable
+  bench drives it from EN and the sequencer steps from EN rising.

@@ -110,8 +110,8 @@ def off_current(record):
         rows = sweep_rows(record / corner / "spec" / "off_current" / corner / "off_current.csv")
         axes.semilogy([float(row["degc"]) for row in rows], [float(row["off_na"]) for row in rows], marker=".",
                       label=corner)
-    axes.axhline(100, color="red", linewidth=0.8)
-    axes.axhline(10, color="grey", linewidth=0.8, linestyle="--")
+    axes.axhline(100, color="red", linewidth=0.8, label="limit at 85 C")
+    axes.axhline(10, color="grey", linewidth=0.8, linestyle="--", label="aim")
     finish(figure, axes, "temperature (C)", "VDD current (nA)", "Off current, EN low and DVDD up (core extracted)",
            "off_current.png", grid="both")
 
