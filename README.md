@@ -124,6 +124,7 @@ sign-off command loads itself. Python packages are installed by the Makefile fro
 | sequencer-vvp, model | the sequencer for d_cosim, the model's OSDI library |
 | model-transfer, model-dies, model-supply | records on the model, outside CI, in build/ |
 | die, noise | one seeded die over temperature and the noise estimate (records/), outside CI |
+| off-current | the off current from -20 to 85 °C at three corners (records/) and doc/plots/off_current.png, outside CI |
 | plots, results-table | the datasheet's curves and its table, from the last `make test` and `make die` |
 | crossings | each block's shortest bench at the corner crossings (crossings/), outside CI |
 
