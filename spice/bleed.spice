@@ -2,12 +2,16 @@
 
 .subckt bleed VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP FBO FBI
 
+* Every device longer than 10 um is a series stack of units with one gate, because the kit's
+* PCells stop at L = 10 um. Units are named A, B, ... from the drain.
+
 * BIAS FROM IBL
 XMN1 IBL IBL VSS VSS sg13_hv_nmos w=16u l=4u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 16 units, IBL sits near 0.73 V
 XMN2 VBP IBL VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/16 copy, about 0.29 uA
 XMP1 VBP VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 VCN VBP VREG VREG sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN3 VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, leaves about 0.39 V on the long sink devices
+XMN3A VCN VCN MN3_1 VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak diode, 0.5u/20u as 2 x 10 um in series, leaves about 0.39 V on the sink
+XMN3B MN3_1 VCN VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * DIVIDER
 XRB1 VREG NB1 VSS bleed_string
@@ -47,10 +51,14 @@ XRA8 NA7 VSS VSS bleed_string
 XMP3 TAIL VBP VREG VREG sg13_hv_pmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ 4 copies of XMP1, about 1.2 uA of tail
 XMP4 DA VDIV TAIL TAIL sg13_hv_pmos w=20u l=5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ PMOS pair in weak inversion, 100 um2 each for 0.64 mV of sigma(Vos)
 XMP5 DB FBI TAIL TAIL sg13_hv_pmos w=20u l=5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ the inputs sit at 0.6 V, the drains 0.26 V or more below TAIL
-XMN4 DA DA VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ long loads in strong inversion, so their offset counts little at the input
-XMN5 DB DB VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMN6 GATE DA VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMN7 DM DB VSS VSS sg13_hv_nmos w=1.5u l=18u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN4A DA DA MN4_1 VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ long loads, 1.5u/18u as 2 x 9 um in series, strong inversion so their offset counts little
+XMN4B MN4_1 DA VSS VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN5A DB DB MN5_1 VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN5B MN5_1 DB VSS VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN6A GATE DA MN6_1 VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN6B MN6_1 DA VSS VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN7A DM DB MN7_1 VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN7B MN7_1 DB VSS VSS sg13_hv_nmos w=1.5u l=9u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMP6 DM DM VREG VREG sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong inversion, so its offset counts a fifth at the input
 XMP7 GATE DM VREG VREG sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ mirror output swings to 1.9 V for the follower gate
 XC1 GATE VSS cap_cmim w=36u l=36u $ dominant pole, about 1.9 pF, unity gain near 0.47 MHz below the load poles
@@ -82,30 +90,47 @@ XR0_20 NR19 VSS VSS rhigh w=2u l=16u
 XC3 FBO VSS cparasitic c=10f $ estimated wire load
 
 * FOLD MIRROR
-XMP8 FOLD FOLD VREG VREG sg13_hv_pmos w=16u l=24u ng=8 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 8 units of 2u/24u, Vov about 0.4 V so that the 1:1 copy matches to 0.13 %
-XMP9 SUM FOLD VREG VREG sg13_hv_pmos w=16u l=24u ng=8 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ base copy, 1:1
-XMP10 NDR FOLD VREG VREG sg13_hv_pmos w=1u l=24u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/16 copy feeds the DAC reference
-XMN9 NDR NDR VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so the DAC reference copies in strong inversion
-XMN10 VBD NDR VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP8A FOLD FOLD MP8_1 VREG sg13_hv_pmos w=16u l=8u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 16 fold units of 1u/24u, each 3 x 8 um in series, Vov about 0.4 V for a 0.13 % copy
+XMP8B MP8_1 FOLD MP8_2 VREG sg13_hv_pmos w=16u l=8u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XMP8C MP8_2 FOLD VREG VREG sg13_hv_pmos w=16u l=8u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XMP9A SUM FOLD MP9_1 VREG sg13_hv_pmos w=16u l=8u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ base copy, 1:1
+XMP9B MP9_1 FOLD MP9_2 VREG sg13_hv_pmos w=16u l=8u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XMP9C MP9_2 FOLD VREG VREG sg13_hv_pmos w=16u l=8u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XMP10A NDR FOLD MP10_1 VREG sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one fold unit, the 1/16 copy that feeds the DAC reference
+XMP10B MP10_1 FOLD MP10_2 VREG sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP10C MP10_2 FOLD VREG VREG sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN9A NDR NDR MN9_1 VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1u/40u as 4 x 10 um in series, so the DAC reference copies in strong inversion
+XMN9B MN9_1 NDR MN9_2 VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN9C MN9_2 NDR MN9_3 VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN9D MN9_3 NDR VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN10A VBD NDR MN10_1 VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN10B MN10_1 NDR MN10_2 VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN10C MN10_2 NDR MN10_3 VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN10D MN10_3 NDR VSS VSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XC4 FOLD VSS cparasitic c=5f $ estimated wire load
 
 * SINK MIRROR
 XMN11 SUM VCN NI VSS sg13_hv_nmos w=20u l=4u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ low-voltage cascode
-XMN12 NI SUM VSS VSS sg13_hv_nmos w=20u l=32u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ 4 units of 5u/32u, long for matching, Vds about 0.39 V
+XMN12A NI SUM MN12_1 VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u $ 5u/32u fingers as 4 x 8 um in series, long for matching, Vds about 0.39 V
+XMN12B MN12_1 SUM MN12_2 VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+XMN12C MN12_2 SUM MN12_3 VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+XMN12D MN12_3 SUM VSS VSS sg13_hv_nmos w=20u l=8u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 XMN13 VOUTP VCN NO VSS sg13_hv_nmos w=40u l=4u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ rout above 600 MOhm at every corner
-XMN14 NO SUM VSS VSS sg13_hv_nmos w=40u l=32u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ 8 units, so Ibleed is twice the sum
+XMN14A NO SUM MN14_1 VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u $ 8 fingers of the XMN12 unit, so Ibleed is twice the sum
+XMN14B MN14_1 SUM MN14_2 VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+XMN14C MN14_2 SUM MN14_3 VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+XMN14D MN14_3 SUM VSS VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 XC5 SUM VSS cparasitic c=10f $ estimated wire load
 
 * TRIM DAC
-XMP11 VBD VBD VREG VREG sg13_hv_pmos w=40u l=10u ng=40 as=13.6p ad=13.6p ps=107.2u pd=107.2u $ 40 units, so one unit is about 1/640 of the R0 current
+XMP11 VBD VBD VREG VREG sg13_hv_pmos w=39u l=10u ng=39 as=13.26p ad=13.26p ps=104.52u pd=104.52u $ 39 units, so one unit is about 1/624 of the R0 current
 XMP12 D0 VBD VREG VREG sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit, the LSB
 XMP13 D1 VBD VREG VREG sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u $ 2 units
 XMP14 D2 VBD VREG VREG sg13_hv_pmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ 4 units
 XMP15 D3 VBD VREG VREG sg13_hv_pmos w=8u l=10u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u $ 8 units
 XMP16 D4 VBD VREG VREG sg13_hv_pmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u $ 16 units
 XMP17 D5 VBD VREG VREG sg13_hv_pmos w=32u l=10u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u $ 32 units
-XMP18 DH VBD VREG VREG sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ with XMP19, two units in series: about half an LSB, always on,
-XMP19 SUM VBD DH VREG sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ so that the nominal die sits midway between codes and reads code 32
+XMP18 SUM VBD VREG VREG sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one unit always on, so that the nominal die reads code 32
 
 * STEERING
 XMN15 SUM T0 D0 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
