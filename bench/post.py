@@ -6,13 +6,17 @@ from pathlib import Path
 from bench.flags import flagged_readings, flagged_samples
 from bench.measure import (DEGC_TOLERANCE, STATE_SECONDS, MeasureError, read_wrdata, sample, sample_times, settle_after,
                            settle_time)
-from trim import SLOPE_V_PER_DEGC, reading_degc
+from trim import CODES as TRIM_CODES
+from trim import NOMINAL_CODE, SLOPE_V_PER_DEGC, reading_degc
 
 SUPPLY_LEVELS = (2.7, 3.0, 3.3, 3.6)
 STATES_PER_LEVEL = 5
 CHOP_EDGES = 4
 SETTLE_DEGC = 0.1
 NOISE_STEP_HZ = 1e3
+RANGE_CODES = (0, 32, 63)
+# The bleed deck stands for the whole circuit only while the two agree at code 32 within half a step.
+BLOCK_AGREEMENT_V = 1.0e-3
 
 
 def startup_readings(time, positive, negative, sample_valid, avg_valid):
@@ -66,32 +70,50 @@ def chopsettle(time, positive, gate, regulated):
     return figures
 
 
-def trim_outputs(text):
-    """Output at every code, from the lines 'trim_out CODE VOLTS' of the runs' logs."""
+def coded_outputs(text, tag, codes):
+    """Output at each of codes, from the lines 'TAG CODE VOLTS' of the runs' logs."""
     outputs = {}
     for line in text.splitlines():
-        if line.startswith("trim_out"):
-            words = line.split()
-            try:
-                code, volts = int(words[1]), float(words[2])
-            except (IndexError, ValueError):
-                raise MeasureError(f"the line {line!r} is not 'trim_out CODE VOLTS'") from None
-            if code in outputs or not 0 <= code <= 63 or not math.isfinite(volts):
-                raise MeasureError(f"the line {line!r} repeats a code, names none of 0 to 63 or holds no number")
-            outputs[code] = volts
-    if len(outputs) != 64:
-        raise MeasureError(f"the log holds {len(outputs)} of the 64 codes")
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError
+            code, volts = int(words[1]), float(words[2])
+        except ValueError:
+            raise MeasureError(f"the line {line!r} is not '{tag} CODE VOLTS'") from None
+        if code in outputs or code not in codes or not math.isfinite(volts):
+            raise MeasureError(f"the line {line!r} repeats a code, names a code outside the run or holds no number")
+        outputs[code] = volts
+    if len(outputs) != len(codes):
+        raise MeasureError(f"the logs hold {len(outputs)} of the {len(codes)} codes of {tag}")
     return outputs
 
 
+def trim_outputs(text):
+    """Output of the bleed deck at every code, from its lines 'trim_out CODE VOLTS'."""
+    return coded_outputs(text, "trim_out", TRIM_CODES)
+
+
 def trim(text):
-    """Step and range of the trim DAC from the lines 'trim_out CODE VOLTS' of the runs' logs."""
-    outputs = trim_outputs(text)
+    """Steps of the trim DAC from the bleed deck's lines 'trim_out CODE VOLTS', and the range from the whole
+    circuit's lines 'range_out CODE VOLTS' at codes 0, 32 and 63."""
+    block = trim_outputs(text)
+    circuit = coded_outputs(text, "range_out", RANGE_CODES)
+    offset = block[NOMINAL_CODE] - circuit[NOMINAL_CODE]
+    if abs(offset) > BLOCK_AGREEMENT_V:
+        raise MeasureError(f"the bleed deck reads {offset * 1e3:+.3f} mV off the whole circuit at code {NOMINAL_CODE}, "
+                           f"more than {BLOCK_AGREEMENT_V * 1e3:g} mV, so it does not stand for the circuit")
     # A higher code sinks more bleed current, so every step lowers the output.
-    steps = [outputs[code] - outputs[code + 1] for code in range(63)]
+    steps = [block[code] - block[code + 1] for code in range(len(TRIM_CODES) - 1)]
+    low, high = RANGE_CODES[0], RANGE_CODES[-1]
     return {"step_min_mv": min(steps) * 1e3, "step_max_mv": max(steps) * 1e3,
-            "range_up_degc": (outputs[0] - outputs[32]) / SLOPE_V_PER_DEGC,
-            "range_down_degc": (outputs[32] - outputs[63]) / SLOPE_V_PER_DEGC}
+            "range_up_degc": (circuit[low] - circuit[NOMINAL_CODE]) / SLOPE_V_PER_DEGC,
+            "range_down_degc": (circuit[NOMINAL_CODE] - circuit[high]) / SLOPE_V_PER_DEGC,
+            "bleed_range_up_degc": (block[low] - block[NOMINAL_CODE]) / SLOPE_V_PER_DEGC,
+            "bleed_range_down_degc": (block[NOMINAL_CODE] - block[high]) / SLOPE_V_PER_DEGC,
+            "bleed_offset_mv": offset * 1e3}
 
 
 def average_gain(frequency, states=4):

@@ -84,13 +84,12 @@ def startup(spec):
 def trim(spec):
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
-        logs = sorted((spec / "trim" / corner).glob("trim_dac_*.log"))
-        outputs = trim_outputs("\n".join(log.read_text() for log in logs))
+        outputs = trim_outputs((spec / "trim" / corner / "trim_bleed.log").read_text())
         codes = sorted(outputs)
         axes.plot(codes, [outputs[code] * 1e3 for code in codes], marker=".", markersize=3, linewidth=0.8,
                   label=corner)
-    finish(figure, axes, "TRIM code", "VOUTP - VOUTN at 27 C (mV)", "Trim transfer, CHOP 00, 27 C (core extracted)",
-           "trim_transfer.png")
+    finish(figure, axes, "TRIM code", "VOUTP - VOUTN (mV)",
+           "Trim transfer of the bleed with its output stage, CHOP 00, each corner's temperature", "trim_transfer.png")
 
 
 def rejection(spec):

@@ -110,13 +110,21 @@ def test_main_refuses_unknown_bench():
     assert post.main(["mismatch"]) == 2
 
 
-def trim_log(step_mv=2.0, skip=None, last_step_mv=None):
+def trim_log(step_mv=2.0, skip=None, big_step=None, circuit_step_mv=None, circuit_skip=None, offset_mv=0.0):
+    """The bleed deck's 64 codes, 536 mV at code 32 and step_mv lower each code up (big_step = (code, mV) gives
+    one other step), and the whole circuit's codes 0, 32 and 63 with circuit_step_mv."""
+    steps = [step_mv * 1e-3] * 63
+    if big_step:
+        steps[big_step[0]] = big_step[1] * 1e-3
     lines = ["Doing analysis at TEMP = 27.000000"]
-    volts = 0.536 + 32 * step_mv * 1e-3
     for code in range(64):
         if code != skip:
+            volts = 0.536 + sum(steps[code:32]) - sum(steps[32:code]) + offset_mv * 1e-3
             lines.append(f"trim_out {code} {volts:.6f}")
-        volts -= (last_step_mv if last_step_mv is not None and code == 62 else step_mv) * 1e-3
+    circuit = (circuit_step_mv if circuit_step_mv is not None else step_mv) * 1e-3
+    for code in (32, 0, 63):
+        if code != circuit_skip:
+            lines.append(f"range_out {code} {0.536 + (32 - code) * circuit:.6f}")
     return "\n".join(lines)
 
 
@@ -126,10 +134,28 @@ def test_trim_known_dac():
     assert figures["step_max_mv"] == pytest.approx(2.0)
     assert figures["range_up_degc"] == pytest.approx(8.0)
     assert figures["range_down_degc"] == pytest.approx(7.75)
+    assert figures["bleed_offset_mv"] == pytest.approx(0.0)
+
+
+def test_trim_range_is_the_whole_circuit_and_the_steps_the_bleed():
+    figures = post.trim(trim_log(step_mv=2.0, circuit_step_mv=2.5))
+    assert figures["step_max_mv"] == pytest.approx(2.0)
+    assert figures["range_up_degc"] == pytest.approx(10.0)
+    assert figures["range_down_degc"] == pytest.approx(31 * 2.5 / 8)
+    assert figures["bleed_range_up_degc"] == pytest.approx(8.0)
+    assert figures["bleed_range_down_degc"] == pytest.approx(7.75)
+
+
+@pytest.mark.parametrize("code", [0, 62])
+def test_trim_finds_the_largest_and_smallest_step_anywhere(code):
+    large = post.trim(trim_log(big_step=(code, 2.4)))
+    assert large["step_max_mv"] == pytest.approx(2.4) and large["step_min_mv"] == pytest.approx(2.0)
+    small = post.trim(trim_log(big_step=(code, 1.6)))
+    assert small["step_min_mv"] == pytest.approx(1.6) and small["step_max_mv"] == pytest.approx(2.0)
 
 
 def test_trim_catches_a_reversed_step():
-    figures = post.trim(trim_log(last_step_mv=-1.0))
+    figures = post.trim(trim_log(big_step=(62, -1.0)))
     assert figures["step_min_mv"] == pytest.approx(-1.0)
     assert figures["step_max_mv"] == pytest.approx(2.0)
 
@@ -141,7 +167,18 @@ def test_trim_direction_matters():
     assert figures["range_up_degc"] == pytest.approx(-8.0)
 
 
-@pytest.mark.parametrize("text", [trim_log(skip=17), trim_log() + "\ntrim_out 5 0.5", "trim_out 3 oops", ""])
+def test_trim_bleed_deck_off_the_circuit_fails():
+    assert post.trim(trim_log(offset_mv=0.9))["bleed_offset_mv"] == pytest.approx(0.9)
+    for offset in (1.1, -1.1):
+        with pytest.raises(post.MeasureError, match="off the whole circuit"):
+            post.trim(trim_log(offset_mv=offset))
+
+
+@pytest.mark.parametrize("text", [trim_log(skip=17), trim_log(circuit_skip=63), trim_log(circuit_skip=32),
+                                  trim_log() + "\ntrim_out 5 0.5", trim_log() + "\nrange_out 0 0.6",
+                                  trim_log() + "\nrange_out 5 0.5", trim_log() + "\ntrim_out 64 0.5",
+                                  trim_log() + "\ntrim_out 3 0.5 0.5", "trim_out 3 oops", "trim_out 3 0Note: gmin", "",
+                                  trim_log(skip=3) + "\ntrim_out 3 nan"])
 def test_trim_garbled_log_fails(text):
     with pytest.raises(post.MeasureError):
         post.trim(text)
