@@ -438,7 +438,7 @@ Changes to the plan
   rsil (Loop gain level with 0 dB at fast_hot with rsil at its high extreme, above).
 - The regulator has two more ports, ON and ONB, from the VDD domain. ON low cuts the
   bias string and the tail, pulls the pass gate to VDD and lets a weak NMOS pull VREG
-  to VSS. The regoff bench gives 0.35, 0.16 and 1.65 nA from VDD at tt, slow_cold and
+  to VSS. A deck of the regulator with the sensor, since folded into the enable bench, gave 0.35, 0.16 and 1.65 nA from VDD at tt, slow_cold and
   fast_hot at 85 C with the sensor on VREG. After ON rises, VREG is within 1 % in 0.6
   to 1.6 us and the output within 1 C in 10 to 16 us (CHOP 00).
 - The EN stage has a 0.1 pF capacitor from VDD to DOWN and a first inverter skewed

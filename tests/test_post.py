@@ -110,13 +110,21 @@ def test_main_refuses_unknown_bench():
     assert post.main(["mismatch"]) == 2
 
 
-def trim_log(step_mv=2.0, skip=None, last_step_mv=None):
+def trim_log(step_mv=2.0, skip=None, big_step=None, circuit_step_mv=None, circuit_skip=None, offset_mv=0.0):
+    """The bleed deck's 64 codes, 536 mV at code 32 and step_mv lower each code up (big_step = (code, mV) gives
+    one other step), and the whole circuit's codes 0, 32 and 63 with circuit_step_mv."""
+    steps = [step_mv * 1e-3] * 63
+    if big_step:
+        steps[big_step[0]] = big_step[1] * 1e-3
     lines = ["Doing analysis at TEMP = 27.000000"]
-    volts = 0.536 + 32 * step_mv * 1e-3
     for code in range(64):
         if code != skip:
+            volts = 0.536 + sum(steps[code:32]) - sum(steps[32:code]) + offset_mv * 1e-3
             lines.append(f"trim_out {code} {volts:.6f}")
-        volts -= (last_step_mv if last_step_mv is not None and code == 62 else step_mv) * 1e-3
+    circuit = (circuit_step_mv if circuit_step_mv is not None else step_mv) * 1e-3
+    for code in (32, 0, 63):
+        if code != circuit_skip:
+            lines.append(f"range_out {code} {0.536 + (32 - code) * circuit:.6f}")
     return "\n".join(lines)
 
 
@@ -126,10 +134,28 @@ def test_trim_known_dac():
     assert figures["step_max_mv"] == pytest.approx(2.0)
     assert figures["range_up_degc"] == pytest.approx(8.0)
     assert figures["range_down_degc"] == pytest.approx(7.75)
+    assert figures["bleed_offset_mv"] == pytest.approx(0.0)
+
+
+def test_trim_range_is_the_whole_circuit_and_the_steps_the_bleed():
+    figures = post.trim(trim_log(step_mv=2.0, circuit_step_mv=2.5))
+    assert figures["step_max_mv"] == pytest.approx(2.0)
+    assert figures["range_up_degc"] == pytest.approx(10.0)
+    assert figures["range_down_degc"] == pytest.approx(31 * 2.5 / 8)
+    assert figures["bleed_range_up_degc"] == pytest.approx(8.0)
+    assert figures["bleed_range_down_degc"] == pytest.approx(7.75)
+
+
+@pytest.mark.parametrize("code", [0, 62])
+def test_trim_finds_the_largest_and_smallest_step_anywhere(code):
+    large = post.trim(trim_log(big_step=(code, 2.4)))
+    assert large["step_max_mv"] == pytest.approx(2.4) and large["step_min_mv"] == pytest.approx(2.0)
+    small = post.trim(trim_log(big_step=(code, 1.6)))
+    assert small["step_min_mv"] == pytest.approx(1.6) and small["step_max_mv"] == pytest.approx(2.0)
 
 
 def test_trim_catches_a_reversed_step():
-    figures = post.trim(trim_log(last_step_mv=-1.0))
+    figures = post.trim(trim_log(big_step=(62, -1.0)))
     assert figures["step_min_mv"] == pytest.approx(-1.0)
     assert figures["step_max_mv"] == pytest.approx(2.0)
 
@@ -141,7 +167,18 @@ def test_trim_direction_matters():
     assert figures["range_up_degc"] == pytest.approx(-8.0)
 
 
-@pytest.mark.parametrize("text", [trim_log(skip=17), trim_log() + "\ntrim_out 5 0.5", "trim_out 3 oops", ""])
+def test_trim_bleed_deck_off_the_circuit_fails():
+    assert post.trim(trim_log(offset_mv=0.9))["bleed_offset_mv"] == pytest.approx(0.9)
+    for offset in (1.1, -1.1):
+        with pytest.raises(post.MeasureError, match="off the whole circuit"):
+            post.trim(trim_log(offset_mv=offset))
+
+
+@pytest.mark.parametrize("text", [trim_log(skip=17), trim_log(circuit_skip=63), trim_log(circuit_skip=32),
+                                  trim_log() + "\ntrim_out 5 0.5", trim_log() + "\nrange_out 0 0.6",
+                                  trim_log() + "\nrange_out 5 0.5", trim_log() + "\ntrim_out 64 0.5",
+                                  trim_log() + "\ntrim_out 3 0.5 0.5", "trim_out 3 oops", "trim_out 3 0Note: gmin", "",
+                                  trim_log(skip=3) + "\ntrim_out 3 nan"])
 def test_trim_garbled_log_fails(text):
     with pytest.raises(post.MeasureError):
         post.trim(text)
@@ -231,53 +268,3 @@ def test_noise_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["noise"]) == 1
     assert "not finite" in capsys.readouterr().err
-
-
-def regulator_on(vreg_settle_us=1.0, output_settle_us=10.0, overshoot=0.03, output_final=0.92):
-    """VREG from 0 V to 2.4 V after ON rises at 5 us, with an overshoot that decays, and VOUTP - VOUTN
-    ringing down to output_final."""
-    def vreg(t):
-        if t < 5e-6:
-            return 0.0
-        after = t - 5e-6
-        return 2.4 + overshoot * math.exp(-(after - 0.5e-6) / 2e-7) if after > 0.5e-6 else 2.4 * after / 0.5e-6
-    def output(t):
-        return 0.0 if t < 5e-6 else output_final + 0.1 * math.exp(-(t - 5e-6) / (output_settle_us * 1e-6 / math.log(0.1 / 0.008)))
-    time, regulated = waveform(vreg, end_us=150.0, step_us=0.01)
-    _, positive = waveform(output, end_us=150.0, step_us=0.01)
-    return time, regulated, positive, [0.0] * len(time)
-
-
-def test_regoff_known_answer():
-    figures = post.regoff(*regulator_on())
-    # The output decays from 100 mV above its final value and enters the 8 mV band 10 us after ON.
-    assert figures["on_output_us"] == pytest.approx(10.0, abs=0.02)
-    assert figures["on_output_mv"] == pytest.approx(920.0, abs=0.01)
-    # VREG reaches 2.4 V at 0.5 us, 30 mV high, and falls inside 24 mV 0.5 + 0.2 x ln(30 / 24) us after ON.
-    assert figures["on_vreg_us"] == pytest.approx(0.5 + 0.2 * math.log(30 / 24), abs=0.02)
-    assert figures["on_vreg_overshoot_mv"] == pytest.approx(30.0, abs=2.0)
-
-
-@pytest.mark.parametrize("slow", ["vreg", "output"])
-def test_regoff_reads_each_settling_on_its_own(slow):
-    figures = post.regoff(*regulator_on(output_settle_us=20.0 if slow == "output" else 4.0,
-                                        overshoot=0.1 if slow == "vreg" else 0.03))
-    if slow == "output":
-        assert figures["on_output_us"] == pytest.approx(20.0, abs=0.02)
-        assert figures["on_vreg_us"] < 1.0
-    else:
-        assert figures["on_output_us"] == pytest.approx(4.0, abs=0.02)
-        assert figures["on_vreg_us"] == pytest.approx(0.5 + 0.2 * math.log(100 / 24), abs=0.02)
-
-
-def test_regoff_that_never_came_on_fails():
-    time, regulated, positive, negative = regulator_on()
-    with pytest.raises(post.MeasureError):
-        post.regoff(time, [0.0] * len(time), positive, negative)
-
-
-def test_regoff_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys):
-    (tmp_path / "regoff.dat").write_text("0 0 0 0 0 0\n1e-6 2.4 1e-6 0.9\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["regoff"]) == 1
-    assert "error:" in capsys.readouterr().err
