@@ -4,6 +4,9 @@
 * signoff puts the project's root in place of $ROOT. A deck run by hand needs the path written
 * in, as bench/seq.py does.
 .param seq_settle = 4
+* A deck whose logic supply comes up late sets seq_clock_start after this fragment, so the clock runs
+* only while the logic could, and the circuit takes long steps before it.
+.param seq_clock_start = 0
 
 * XSPICE lowers trtol to 1 wherever an A device is placed. The bridges are the only ones here and
 * their edges are breakpoints anyway, so the default of 7 is kept: at 1 a 20 us run of the whole
@@ -15,7 +18,7 @@
 * ends at 5 us. Each ramp is centred on its edge to keep the bridge's threshold on the edge.
 * rst_n starts high and falls within 1 ns, because Icarus sees no edge in a reset that is low
 * from the start and the registers would stay unknown until a clock edge came in reset.
-Vseq_clk seq_clk_a 0 PULSE(0 1 999.5n 1n 1n 499n 1u)
+Vseq_clk seq_clk_a 0 PULSE(0 1 {seq_clock_start+999.5n} 1n 1n 499n 1u)
 Vseq_rst seq_rst_a 0 PWL(0 1 1n 0 499.5n 0 500.5n 1)
 * en is held high through 1 kOhm, so a deck that drives seq_en_a from a source of its own overrides it.
 Vseq_en seq_en_hold 0 1
