@@ -5,6 +5,9 @@ from pathlib import Path
 
 SPICE_TROUBLE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                            r"Unable to open|no such command|is not a valid", re.M)
+# Operating points that ngspice reached by source stepping, or by the transient it falls back on, read about
+# 1 mV off those of gmin stepping and of the transient benches, so a deck of operating points fails on either.
+OP_TROUBLE = re.compile(SPICE_TROUBLE.pattern + r"|source stepping|Transient op", re.M)
 
 
 def run_ngspice(folder, name, text, failure, trouble=SPICE_TROUBLE):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from bench.measure import MeasureError
 from bench.post import RANGE_CODES, trim
-from bench.spice import SPICE_TROUBLE, run_ngspice, signoff_inputs
+from bench.spice import OP_TROUBLE, run_ngspice, signoff_inputs
 from bench.sweep import ROOT, SweepError, pool_size
 from trim import NOMINAL_CODE
 
@@ -14,9 +14,6 @@ BITS = 6
 # The regulator's output resistance at DC is 12 to 21 Ohm over the corners.
 VREG_OHMS = 20
 FEED = ("vreg", "ibl", "core")
-
-# ngspice falls back to a transient when an operating point fails, which can leave a latch anywhere.
-OP_TROUBLE = re.compile(SPICE_TROUBLE.pattern + r"|Transient op", re.M)
 FEED_LINE = re.compile(r"^feed (\d+) (\S+) (\S+) (\S+)$", re.M)
 
 
