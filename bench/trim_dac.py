@@ -83,7 +83,7 @@ Icore 0 voutp {core:.6e}
 Vcode code 0 0
 {trim_pins("vreg_src")}
 Xbleed vreg 0 ibl {pins} voutp r0top r0top bleed
-Xout voutp voutn vreg 0 output_stage
+Xout voutp voutn vreg 0 0 output_stage
 .control
 set num_threads=1
 dc vcode 0 {last} 1

@@ -7,7 +7,8 @@ it by hand, and the plan was fixed before the blocks were designed. A second
 reading of the plan and the specification, during the first cut, added cases A to
 D. A review of the plan for the drawn core, the model and the logic added cases 9 to
 15, of which 12 and 15 came with the model, and a review of the changed plan for the
-model, the trim procedure and the sequencer added cases E to K. Each table keeps the failing case, its
+model, the trim procedure and the sequencer added cases E to K, and the readings of the
+signed-off macro and of part two of the plan added cases 16 to 30. Each table keeps the failing case, its
 severity, the fix, and the run that now covers it. Bench names are those of
 ``signoff/betrim.toml`` and ``signoff/ptat_core.toml``, and a run at "every
 corner" means tt, slow_cold and fast_hot.
@@ -300,3 +301,134 @@ temperatures), the planted Rout fault (19.75 RU gives about 7.64 mV/C, caught by
 model_fit_slope, while one RU less in the 0.75 RU branch would give 21 RU and pass
 every row) and the first readings after reset (the first at 19.985 us), and found
 no fault there.
+
+Part two: off mode, digital mode and the rest drawn
+---------------------------------------------------
+
+Once the specification was signed off, the netlists, benches and layout script
+were read by one reviewer who had no part in them, and the plan for part two (an
+off mode, a digital mode with an on-chip first-order sigma-delta converter, and
+every block drawn) by another, given the specification, the plan and the built
+design. Before the work was set out in steps a third reviewer read the steps
+against the netlists and the design notes. None of them ran a simulation. Cases
+16 to 30 came from these readings. A case that a later step covers is marked
+"not built yet" and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Above its zero the regulator's loop gain levels off at about gm1 x Rz. gm1
+       followed the rhigh bias string and Rz was rsil, so with rsil at 7.98 ohm/sq
+       against bcs rhigh at fast_hot the loop crossed 0 dB again near 21.6 MHz and
+       kept 29.5 deg with 6 dB more gain.
+     - high
+     - Rz is rhigh of the bias string's width (24 kOhm), so gm1 x Rz holds over the
+       resistor corners. The plateau lies 8 to 9.4 dB below 0 dB at 15 MHz.
+     - regloop (reg_pm, reg_pm_6db) at every corner, and reg_pm_rsil_high and
+       reg_pm_6db_rsil_high at fast_hot with rsil at 7.98 ohm/sq
+   * - 17
+     - Twelve bleed devices had L of 18 to 40 um, beyond the 10 um of the kit's
+       nmosHV and pmosHV PCells, so the bleed could not be drawn as simulated.
+     - high
+     - Every MOS is a device or a series stack of devices inside the PCell range,
+       with the fold built of one repeated unit.
+     - a pytest check of every MOS in spice/; trim and mismatch on the stacked bleed
+   * - 18
+     - regloop_light loaded the regulator with its divider alone, a load that never
+       occurs.
+     - medium
+     - The bench builds the sensor with the core's mirror gate held at VREG, so the
+       dividers, the capacitance and the start-up leg (12 to 15 uA) stay.
+     - regloop_light (reg_pm_light) at every corner
+   * - 19
+     - regloop and bleedloop read only the first 0 dB crossing.
+     - medium
+     - Both write their loop gain, and bench/loop.py reads every crossing and the
+       margin with the loop gain raised by 6 dB.
+     - regloop, bleedloop (pm_deg, pm_6db_deg); loop tests with a plateau that
+       crosses again only with 6 dB more gain
+   * - 20
+     - Each reading started from an operating point in state 00, so none held the
+       CHOP1 falling edge.
+     - low
+     - The transient readings run five states and read the last four.
+     - sweep, model and the die record; a sweep test whose first state carries
+       0.2 V that no reading may hold
+   * - 21
+     - In the digital mode VOUTP overshoots during start-up, about 28 pC against
+       8.6 pC a count, so a conversion started after a few reset periods is off.
+     - high
+     - The readout waits a wake count of at least 64 us in the digital mode.
+     - not built yet
+   * - 22
+     - The integrator amplifier's output carries the whole of Inet - BS x Iref, up to
+       9.5 uA at fast_hot, which a class-A output of 2 to 4 uA cannot.
+     - high
+     - A class-AB output or at least 12 uA of class A, with VOUTP's excursion held by
+       a row.
+     - not built yet
+   * - 23
+     - The level shifters' latch keeps its state when DVDD falls, so a chip that gates
+       DVDD with EN high would leave the macro on at 52 to 62 uA.
+     - high
+     - EN is not latched: the pin's NMOS pulls a node down against a weak rhigh to
+       VDD, and a weak rhigh holds the pin low. The outputs are pulled to VSS from
+       the VDD domain.
+     - enable (dvdd_off_current, off_current) at every corner; the planted latch on
+       EN, caught by dvdd_off_current
+   * - 24
+     - The whole circuit costs about 2.2 CPU seconds a simulated microsecond, so a
+       conversion of 2^10 periods and the new benches would pass the CI bound.
+     - high
+     - The trim steps run on the bleed with its output stage, the mismatch and trim
+       figures are operating points, and each bench is as short as its figure
+       allows. The digital mode's test setting of Nc = 64 comes with that mode.
+     - CI's CPU time, given in each closing note; the digital part not built yet
+   * - 25
+     - A chop state stepped every Nc/4 leaves the chopped devices' flicker noise in a
+       long conversion.
+     - medium
+     - A fixed chop interval with Nc a whole number of chop cycles.
+     - not built yet
+   * - 26
+     - The skewed-resistor crossing had been set at 2.7 V, where the unmended
+       regulator passes.
+     - high
+     - The crossing is fast_hot with rsil alone at 7.98 ohm/sq, and CI runs it.
+     - reg_pm_rsil_high, reg_pm_6db_rsil_high, bleed_pm_rsil_high,
+       bleed_pm_6db_rsil_high; Corner crossings, "rsil against rhigh"
+   * - 27
+     - The plan's CPU table already overran: a fifth state, the enable bench and the
+       digital benches had no measured cost.
+     - high
+     - Each new bench was timed at tt before it went into CI, the fifth state applies
+       to transient readings alone, and the enable bench takes long steps while the
+       logic is down.
+     - CI's CPU time and each bench's, given in each closing note
+   * - 28
+     - An Iref copied from the bleed's sink reference would carry the trim DAC's
+       current and make a trim step 1.7 times its size in the digital mode.
+     - high
+     - Iref gets its own unit copy of the fold, ahead of the DAC. The fold is
+       already built of one repeated unit.
+     - not built yet
+   * - 29
+     - A wake count in the analog mode would put the first four-state reading past
+       50 us.
+     - high
+     - The sequencer steps from EN rising in the analog mode.
+     - enable (wake) at -20 and 85 C at every corner; the readout is not built yet
+   * - 30
+     - The drawable-device repair sat in the drawing step, after the trim and mismatch
+       benches were to be rebuilt on the long devices.
+     - medium
+     - The bleed was stacked first, and the trim and mismatch benches were rebuilt on
+       it.
+     - trim and mismatch on the stacked bleed
