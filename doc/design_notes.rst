@@ -110,6 +110,138 @@ Untrimmed spread dominated by the bleed's MOS mismatch
   within 0.02 % down to 0.42 V at slow_cold and -20 C. The cascode diode is now
   0.5 um / 20 um, so the long sink devices keep 0.39 V.
 
+Devices longer than the PCell allows
+  Twelve bleed devices had L of 18 to 40 um, and the kit's PCells stop at 10 um. Each is
+  now a series stack of units with one gate and the same total W/L: XMN3 2 x 10 um, the
+  OTA loads XMN4 to XMN7 2 x 9 um, the fold XMP8 to XMP10 3 x 8 um, the DAC reference
+  XMN9 and XMN10 4 x 10 um, and the sink XMN12 and XMN14 4 x 8 um. The fold is built of
+  one unit, 1 um / 8 um three deep, so XMP8 and XMP9 have 16 fingers of it and XMP10 one.
+  In every stack only the drain-side unit saturates, as in one long device. Whole-circuit
+  operating points at code 32 and CHOP 00 (extracted core, each corner's temperature)
+  give the figures below against the unstacked bleed.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - tt, 27 C
+       - slow_cold, -20 C
+       - fast_hot, 85 C
+     * - Ibleed, before and after (uA)
+       - 5.5412, 5.5407
+       - 3.9894, 3.9866
+       - 8.4388, 8.4426
+     * - sink drain NO, before and after (V)
+       - 0.376, 0.363
+       - 0.290, 0.276
+       - 0.528, 0.516
+     * - Vds - Vdsat of the sink's top unit XMN14A (V)
+       - 0.057
+       - 0.019
+       - 0.132
+     * - Vds - Vdsat of the cascode XMN13 (V)
+       - 0.463
+       - 0.200
+       - 0.742
+     * - Vds - Vdsat of the OTA pair (V)
+       - 0.20
+       - 0.32
+       - 0.016
+
+  The unstacked XMN14 kept 0.058 V above Vdsat at slow_cold. The stacked sink holds its
+  drain 13 mV lower, because the stacked diode XMN3 gives VCN 17 mV lower, and a block
+  deck of the bleed alone (VOUTP swept, slow_cold, -20 C) still keeps Ibleed within
+  0.02 % of its 0.6 V value down to VOUTP = 0.40 V, as before. Its output resistance
+  there is about 1.0 GOhm against 1.4 GOhm before. The OTA pair at fast_hot keeps 16 mV
+  above Vdsat in weak inversion (9 mV before). The bleedloop bench gives 65.5, 67.8 and
+  64.0 deg at tt, slow_cold and fast_hot (459, 336 and 620 kHz), against 65.5, 67.8
+  and 64.5 deg before, with one 0 dB crossing at each corner and the loop gain at least
+  7.5 dB below 0 dB from twice the crossover up.
+
+Nominal die 1.3 steps high and DAC step 4 % low after stacking
+  With the stacks alone, the whole circuit at tt, 37 C and code 32 read 538.67 mV
+  against 536.05 mV before, and Ibleed at each corner fell by 0.16 to 0.27 %. XMP10 is
+  now the same 1 um unit as the fingers of XMP8, where before it was 1 um wide against
+  2 um fingers and carried about 4 % more than 1/16 of the fold current. That excess set
+  the DAC reference current, and the 40-unit reference count had been chosen to absorb
+  it (Trim step 4 % high with a 39-unit DAC reference, above). The reference diode XMP11
+  now has 39 units, which brings the step back near 2.0 mV, and the always-on part of
+  the DAC is one unit into SUM instead of two units in series (about half an LSB). The
+  whole circuit then reads 536.05 mV at tt, 37 C and code 32, and Ibleed is back within
+  0.07 % of its unstacked value at every corner. With 39 units and the half LSB it read
+  537.04 mV, half a step high.
+
+DAC step and trimmed spread before and after stacking
+  The trim bench (bleed deck for the steps, whole circuit for the range, extracted core)
+  gives the figures below. At tt the same bench on the unstacked bleed gives 2.032 to
+  2.034 mV and 8.132 / 7.877 C, exactly what the former 64-point bench gave, and on the
+  stacks with the former 40-unit reference 1.954 to 1.957 mV and 7.819 / 7.574 C.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - step before (mV)
+       - step after (mV)
+       - range up / down before (C)
+       - range up / down after (C)
+     * - tt
+       - 2.032 to 2.034
+       - 2.004 to 2.006
+       - 8.132 / 7.877
+       - 8.019 / 7.768
+     * - slow_cold
+       - 2.053 to 2.057
+       - 2.000 to 2.004
+       - 8.218 / 7.959
+       - 8.009 / 7.755
+     * - fast_hot
+       - 2.012 to 2.014
+       - 2.006 to 2.007
+       - 8.053 / 7.801
+       - 8.025 / 7.774
+
+  The figures before are those of the former trim bench in the CI run behind the
+  datasheet. The step now lies within 0.4 % of the trim procedure's 2.0 mV at every
+  corner. The mismatch bench (30 seeds, tt, 37 C, extracted core) gives the spread
+  below. Before is the former transient form on the unstacked bleed, after is the
+  operating-point form on the stacks, which reads the same seeds within 0.07 mV at
+  37 C (Mismatch bench as operating points against the transient form, below). The
+  stacks give each unit its own draw, so a seed's bleed is a new die and only the
+  statistics compare.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - before
+       - after
+     * - sigma of one state (mV)
+       - 46.10
+       - 46.76
+     * - sigma of the four-state average (mV)
+       - 18.08
+       - 18.18
+     * - ratio
+       - 0.392
+       - 0.389
+     * - worst error after the 37 C trim (C)
+       - 1.43
+       - 1.48 (seed 17)
+     * - slope of the trimmed dies (mV/C)
+       - 7.86 to 8.12
+       - 7.88 to 8.12
+     * - worst error after the two-point trim (C)
+       - 0.46
+       - 0.47
+     * - trim codes
+       - 16 to 47
+       - 13 to 48
+
+  The spread of the average grows by 0.1 mV, well inside what 30 seeds can resolve,
+  and three sigma (54.5 mV, 27 steps about code 32) still leaves 4 to 5 steps of the
+  range at either end at tt.
+
 PTAT core and core bias
 -----------------------
 
@@ -341,6 +473,78 @@ Configurations run one after the other
   began. The first configuration and its ``echo`` are now grouped, so both run side
   by side.
 
+Trim bench of 520 to 670 CPU s a corner
+  The trim bench ran the whole circuit as an operating point at each of the 64 codes. It
+  now runs the 63 steps on the bleed with its output stage, and the whole circuit only at
+  codes 0, 32 and 63 for the range. The bleed deck takes what the whole circuit gives at
+  code 32: VREG, from a source through 20 Ohm (the regulator's output resistance is 12 to
+  21 Ohm at DC over the corners), the core's copy into IBL, and the rest of VOUTP's
+  current, which is the sink's current plus that of Rout. The trim pins are driven from
+  the VREG source through 1 kOhm. At every corner the bleed deck's range agrees with the
+  whole circuit's within 0.001 C, and its output at code 32 lies 0.12 to 0.28 mV above,
+  about what the 0.2 mV drop across the 20 Ohm gives. The bench fails when the two differ by more than
+  1 mV. It took 91, 102 and 85 CPU s at tt, slow_cold and fast_hot.
+
+Operating points 1 mV off after source stepping
+  Run with gminsteps=0, so that a fresh operating point came from source stepping, seed 1
+  at tt and 37 C read 1.01 to 1.03 mV higher in states 01 and 11 than the same states
+  from gmin stepping, and the points that ngspice had left to its transient fallback were
+  off by as much. Tightening reltol to 1e-6 moved nothing, so the error lies in the path
+  and not in the tolerance. Gmin stepping and the steps that follow it in a dc sweep agree
+  with a fresh gmin-stepped operating point within 0.01 uV, and with the transient form
+  of the mismatch bench (below). Every deck of operating points now fails when ngspice
+  reports source stepping or a transient operating point.
+
+Mismatch bench slower as operating points than planned
+  A fresh operating point of the whole circuit takes about 2,470 Newton iterations (12 to
+  23 CPU s on the shared machine). A dc sweep starts each point from the one before,
+  which took about 120 iterations where CHOP0 rose, but where CHOP0 fell or CHOP1 changed
+  the start never converged and ngspice began afresh. With the four states in Gray order
+  in one sweep, 12 of a seed's 16 points began afresh and seed 1 took 202 CPU s. CHOP0
+  is now the inner sweep and CHOP1 the outer, so each temperature costs two fresh starts
+  and two cheap steps, and skipping the plain Newton attempt with gmin stepped a
+  hundredfold trims each fresh start to about 2,000 iterations. Seed 1 then took 117 CPU
+  s, against 283 CPU s a seed for the transient form on the same machine that day (two
+  seeds, 566 CPU s). The 30 seeds took 3,088 CPU s, 103 s a seed, two at a time.
+
+Mismatch bench as operating points against the transient form
+  Seeds 1 and 2 were run both ways on the stacked bleed (tt, extracted core): the
+  transient form with ``python3 -m bench.sweep -20 37 85`` and the operating points with
+  ``python3 -m bench.mismatch``. Each figure moves as follows (operating points minus
+  transient).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - seed 1
+       - seed 2
+     * - one_state_mv
+       - 448.957 to 448.995 (+0.038)
+       - 433.617 to 433.655 (+0.038)
+     * - average_mv
+       - 526.528 to 526.596 (+0.068)
+       - 509.158 to 509.224 (+0.066)
+     * - untrimmed_steps
+       - -4.736 to -4.702 (+0.034)
+       - -13.421 to -13.388 (+0.033)
+     * - trim_code
+       - 27 in both
+       - 19 in both
+     * - err_max_degc
+       - 0.594 to 0.612 (+0.018)
+       - 0.811 to 0.828 (+0.017)
+     * - slope_mv_per_degc
+       - 7.9945 to 7.9934 (-0.0011)
+       - 7.9303 to 7.9293 (-0.0010)
+     * - err_two_point_degc
+       - 0.4529 to 0.4547 (+0.0018)
+       - 0.4498 to 0.4517 (+0.0019)
+
+  The trimmed four-state readings rise by 0.14 mV at -20 C, 0.06 to 0.07 mV at 37 C and
+  0.03 mV at 85 C. The transient reads the ADC's capacitor, which is emptied at every
+  chop edge and recharges through Rout, so it falls short most where Rout is largest.
+
 Changes to the plan
 -------------------
 
@@ -350,8 +554,9 @@ Changes to the plan
   the leg-source switches are make-before-break (Settling of 4.4 to 4.6 us after
   CHOP1 edges at slow_cold, above).
 - The VOUTN divider is 0.2151 of VREG, not 0.217 (Trim centre, above).
-- The trim DAC carries half an LSB that is always on, so that the nominal die reads
-  code 32 at every corner (Nominal die half a step high with the larger array, above).
+- The trim DAC carries one LSB that is always on, so that the nominal die reads code 32
+  at tt (Nominal die half a step high with the larger array, and Nominal die 1.3 steps
+  high and DAC step 4 % low after stacking, above). Its reference diode has 39 units.
 - The bipolar array has 64 1x and 512 8x units instead of 48 and 384, and Rptat
   has 64 RU of area instead of 16, so that three sigma of the untrimmed reading fits
   the trim range (Untrimmed spread wider than the trim range, above).
