@@ -202,6 +202,77 @@ Nominal die 1.3 steps high and DAC step 4 % low after stacking
   0.07 % of its unstacked value at every corner. With 39 units and the half LSB it read
   537.04 mV, half a step high.
 
+DAC step and trimmed spread before and after stacking
+  The trim bench (bleed deck for the steps, whole circuit for the range, extracted core)
+  gives the figures below. At tt the same bench on the unstacked bleed gives 2.032 to
+  2.034 mV and 8.132 / 7.877 C, exactly what the former 64-point bench gave, and on the
+  stacks with the former 40-unit reference 1.954 to 1.957 mV and 7.819 / 7.574 C.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - step before (mV)
+       - step after (mV)
+       - range up / down before (C)
+       - range up / down after (C)
+     * - tt
+       - 2.032 to 2.034
+       - 2.004 to 2.006
+       - 8.132 / 7.877
+       - 8.019 / 7.768
+     * - slow_cold
+       - 2.053 to 2.057
+       - 2.000 to 2.004
+       - 8.218 / 7.959
+       - 8.009 / 7.755
+     * - fast_hot
+       - 2.012 to 2.014
+       - 2.006 to 2.007
+       - 8.053 / 7.801
+       - 8.025 / 7.774
+
+  The figures before are those of the former trim bench in the CI run behind the
+  datasheet. The step now lies within 0.4 % of the trim procedure's 2.0 mV at every
+  corner. The mismatch bench (30 seeds, tt, 37 C, extracted core) gives the spread
+  below. Before is the former transient form on the unstacked bleed, after is the
+  operating-point form on the stacks, which reads the same seeds within 0.07 mV at
+  37 C (Mismatch bench as operating points against the transient form, below). The
+  stacks give each unit its own draw, so a seed's bleed is a new die and only the
+  statistics compare.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - before
+       - after
+     * - sigma of one state (mV)
+       - 46.10
+       - 46.76
+     * - sigma of the four-state average (mV)
+       - 18.08
+       - 18.18
+     * - ratio
+       - 0.392
+       - 0.389
+     * - worst error after the 37 C trim (C)
+       - 1.43
+       - 1.48 (seed 17)
+     * - slope of the trimmed dies (mV/C)
+       - 7.86 to 8.12
+       - 7.88 to 8.12
+     * - worst error after the two-point trim (C)
+       - 0.46
+       - 0.47
+     * - trim codes
+       - 16 to 47
+       - 13 to 48
+
+  The spread of the average grows by 0.1 mV, well inside what 30 seeds can resolve,
+  and three sigma (54.5 mV, 27 steps about code 32) still leaves 4 to 5 steps of the
+  range at either end at tt.
+
 PTAT core and core bias
 -----------------------
 
@@ -465,7 +536,7 @@ Mismatch bench slower as operating points than planned
   and two cheap steps, and skipping the plain Newton attempt with gmin stepped a
   hundredfold trims each fresh start to about 2,000 iterations. Seed 1 then took 117 CPU
   s, against 283 CPU s a seed for the transient form on the same machine that day (two
-  seeds, 566 CPU s).
+  seeds, 566 CPU s). The 30 seeds took 3,088 CPU s, 103 s a seed, two at a time.
 
 Mismatch bench as operating points against the transient form
   Seeds 1 and 2 were run both ways on the stacked bleed (tt, extracted core): the
