@@ -23,7 +23,8 @@ layout:
 	PTAT_CORE_DUMMIES=$(DUMMIES) $(KLAYOUT) layout/ptat_core.py
 
 # Extraction loses the instances' selft=0, and with self-heating on the unbiased dummies stall the
-# operating point at fast_hot, so the extracted netlist gets it back.
+# operating point at fast_hot, so the simulated netlist gets it back. The shorted dummies carry no current
+# and are left out of it, as LVS leaves them out.
 extracted: layout
 	signoff extract -D core_netlist= signoff/ptat_core.toml ptat_core
 	$(PYTHON) layout/keep_selft.py build/extracted/ptat_core.spice build/extracted/ptat_core.selft0.spice
@@ -46,7 +47,10 @@ seq-chop: build/rtl/sequencer.vvp
 	cp bench/sequencer_chop.sp build/seq/chop/
 	cd build/seq/chop && ngspice -b sequencer_chop.sp | grep chop_late
 
-# Both configurations side by side, each with its own log, then both verdicts.
+# Both configurations side by side, each with its own log, then both verdicts. signoff already runs
+# every corner and seed side by side, so a command bench runs at most two ngspice processes of its own:
+# more only crowd the cores and cost CPU time.
+signoff: export BETRIM_JOBS = 2
 signoff:
 	@echo "signoff/pending:" && cat signoff/pending
 	@mkdir -p build

@@ -5,7 +5,7 @@
 
 * EVENTS
 * EN rises between the clock edges at 30 and 31 us, so the sequencer first sees it at 31 us and its
-* states end on the ADC's 5 us grid. The run ends 20 us after DVDD falls, with VREG down to a few mV.
+* states end on the ADC's 5 us grid. The run ends 12 us after DVDD falls, with VREG down to a few mV.
 .param dvdd_rise=25.5u en_rise=30.2u dvdd_fall=85.5u
 
 * The chip's logic is down until DVDD rises, so the sequencer's clock starts then, on the whole microsecond.
@@ -50,7 +50,7 @@ Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp vo
 * ADC SAMPLING CAPACITORS
 .include adc_load.spice
 
-.tran 50n 105.5u 0 1u
+.tran 50n 97.5u
 .control
 set num_threads=1
 save capp capn sample_valid avg_valid dvdd en voutp voutn xdut.vreg xdut.xen.down xdut.on i(Vsup) @n.xdut.xen.xmn.nsg13_hv_nmos[ids] @n.xdut.xsensor.xout.xmo1.nsg13_hv_nmos[ids] @n.xdut.xsensor.xout.xmo2.nsg13_hv_nmos[ids]
