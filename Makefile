@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DUMMIES := rows
 
 .PHONY: setup test unit layout extracted layout-plot signoff sweep plots crossings clean sequencer-vvp seq-chop \
-	model model-fits model-transfer model-dies model-supply noise die off-current results-table
+	model model-fits model-transfer model-dies model-supply noise die off-current sweep-full results-table
 
 setup:
 	@for tool in ngspice signoff patch klayout iverilog vvp openvaf yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -114,6 +114,12 @@ noise: setup extracted
 # Two seeded dies over temperature, for the datasheet's four-state curves (records/).
 die: setup extracted sequencer-vvp
 	BETRIM_JOBS=2 signoff sim records/betrim.toml die --corner tt --samples 2 --out build/records/die
+
+# The 13-temperature sweep at three corners, outside CI (records/).
+sweep-full: setup extracted sequencer-vvp
+	for corner in tt slow_cold fast_hot; do \
+		BETRIM_JOBS=2 signoff sim records/betrim.toml sweep_full --corner $$corner --out build/records/sweep_full/$$corner || exit 1; \
+	done
 
 # The off current from -20 to 85 C at three corners, and its plot for the datasheet (records/).
 OFF_CURRENT := build/records/off_current

@@ -1,5 +1,10 @@
 * Betrim testbench pins and ADC load
 
+* SOLVER
+* KLU runs the whole circuit about a sixth faster than the sparse solver, and moved the sweep's samples
+* by less than 1 uV. The block decks keep the sparse solver: under KLU their operating points failed.
+.option klu
+
 * SUPPLY AND REFERENCE
 * The deck drives vdd_src and vref_src.
 Rvdd vdd_src vdd_pkg 10

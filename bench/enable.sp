@@ -3,6 +3,9 @@
 .include sequencer.spice
 .param vdd=3.0 dvdd=1.2 code=32
 
+* The whole circuit runs under KLU, as in betrim_tb.spice
+.option klu
+
 * EVENTS
 * EN rises between the clock edges at 30 and 31 us, so the sequencer first sees it at 31 us and its
 * states end on the ADC's 5 us grid. The run ends 12 us after DVDD falls, with VREG down to a few mV.

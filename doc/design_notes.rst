@@ -427,6 +427,13 @@ Operating point stalled at fast_hot with a dummy ring
   simulates. The short ends of the array have no dummies; their
   outer columns are 8x units.
 
+Shorted dummies in every simulated run
+  The 48 dummy npn13G2 of the two rows have every terminal on VSS, so they carry no
+  current, yet each ran as a VBIC instance in every run of the whole circuit.
+  ``make extracted`` now leaves them out of the simulated netlist, as LVS does
+  (layout/keep_selft.py). The four states of a sweep run at tt agreed with the full
+  netlist within 0.1 uV, and a whole-circuit transient ran about 7 % faster.
+
 Chop lines beside the legs
   The chop lines swing the full VREG rail at every edge, and the leg drains change
   places between vbn and VBPO at every CHOP1 edge. Each channel carries the chop lines
@@ -599,13 +606,14 @@ Off current still falling 10 us after the ramp
 
 Slow turn-off of the regulator when DVDD falls
   With EN high, DOWN rises through the pull-up once DVDD falls, and ON falls within
-  about 1.5 us. The regulator's first-cut power-down then lets VREG down through its
-  0.3 um / 10 um device, and VREG is still at 1.0 to 4.4 mV 20 us after DVDD falls.
-  The largest part of the VDD current left in the last window is the tail of the pass-
-  gate pull-up (about 1.2 of 3.4 nA at fast_hot and 85 C, beside 0.66 nA of pass-
-  device leakage), and the current still falls by 0.27 to 1.44 nA across the window
-  (dvdd_off_drift_na). The bench keeps that window at 15 to 20 us after DVDD falls
-  while the regulator's power-down is replaced.
+  about 1.5 us. The regulator's first-cut power-down then let VREG down through a
+  0.3 um / 10 um device, and VREG was still at 1.0 to 4.4 mV 20 us after DVDD fell. The
+  power-down that replaced it cuts the bias string, pulls the pass gate up and lets a
+  weak NMOS pull VREG down. In the CI run of commit 9dfb717 (extracted core) the run ends
+  12 us after DVDD falls, and the VDD current over its last 5 us is 7.0 to 16.2 nA at
+  85 C and 8.6 to 18.1 nA at -20 C, still falling by 5.4 to 12.8 nA across the window
+  (dvdd_off_drift_na), with VREG at 2.3 to 12.6 mV. The window is kept short to save
+  CPU time, so dvdd_off_na reads the current on its way down, above where it settles.
 
 VREG of 0.2 V early in the supply ramp
   While VDD is below about 0.9 V the pass gate is not yet pulled up, and VREG reaches

@@ -14,11 +14,18 @@ which cancels the mirror and leg mismatch to first order. A PMOS regulator makes
 the 2.4 V rail from a 1.2 V bandgap reference, and a 6-bit bleed DAC trims the
 offset in 0.25 °C steps.
 
+Pin EN switches the macro off between readings. Its input runs on VDD and holds no
+state, so the macro is off whenever EN is low or DVDD is down. Off, the regulator's
+bias is cut, its pass gate is pulled to VDD, VREG falls to VSS and both outputs are
+pulled to VSS, and the macro draws about 1 to 2 nA from VDD.
+
+    EN --> enable (VDD domain: pin NMOS against an rhigh pull-up, no latch) --ON, ONB--> regulator, output_stage
     VDD, VREF --> regulator --> VREG 2.4 V --+--------------+--------------+
                   (NMOS-input EA, PMOS pass,  |              |              |
-                   Miller Cc + Rz, Cb)    core_bias --> ptat_core --2 Iptat--> VOUTP --> output_stage --> VOUTN
+                   Miller Cc + Rz in rhigh,   |              |              |
+                   Cb, power-down)        core_bias --> ptat_core --2 Iptat--> VOUTP --> output_stage --> VOUTN
                                           (replicas,    (8:1 npn13G2,  |       ^        (Rout 20.75 RU,
-                                           1/5 diode,    floating       |       |         VOUTN divider)
+                                           1/5 diode,    floating       |       |         VOUTN divider, pull-downs)
                                            Wilson,       cascode mirror,+-Iptat-> bleed (OTA, R0, fold,
                                            start-up)     chop switches)           trim DAC) sinks Ibleed
     DVDD, CHOP[1:0], TRIM[5:0] --> 8 x level_shifter (DVDD to VREG, true and complement)
@@ -31,6 +38,7 @@ offset in 0.25 °C steps.
 | VSS | ground | 0 V | ground and substrate |
 | DVDD | supply | 1.2 V ±10 % | logic level of CHOP and TRIM |
 | VREF | input | 1.2 V | bandgap reference, drives gates only |
+| EN | input | DVDD logic | 1 turns the macro on; 0, or DVDD down, turns it off; 4.4 MΩ pull-down |
 | CHOP[1:0] | input | DVDD logic | chop state, stepped 00, 01, 11, 10 every 5 µs |
 | TRIM[5:0] | input | DVDD logic | offset trim, 32 nominal, 0.25 °C a step, a higher code lowers the output |
 | VOUTP | output | 0.6 to 1.45 V | sensor output into the ADC's 2 pF sampling capacitor |
