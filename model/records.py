@@ -51,7 +51,7 @@ def dies_deck(osdi, dies, control):
     for index, (params, code) in enumerate(dies):
         words = " ".join(f"{key}={value:.9g}" for key, value in params.items())
         trims = " ".join("dvdd" if (code >> bit) & 1 else "0" for bit in range(6))
-        lines += [f".model die{index} betrim {words}", f"Ndie{index} vdd 0 dvdd vref 0 0 {trims} p{index} n{index} die{index}"]
+        lines += [f".model die{index} betrim {words}", f"Ndie{index} vdd 0 dvdd vref dvdd 0 0 {trims} p{index} n{index} die{index}"]
     lines += [".control", f"pre_osdi {osdi}", "set num_threads=1", control, ".endc", ".end", ""]
     return "\n".join(lines)
 

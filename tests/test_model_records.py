@@ -1,6 +1,8 @@
+import re
 import numpy
 import pytest
 
+from bench.spice import ROOT
 from model import records
 
 NOMINAL = {"nf": 1.02, "bleed_gain": 2.1}
@@ -47,3 +49,18 @@ def test_a_seed_without_its_figures_fails(tmp_path):
 def test_a_run_without_a_fit_fails(tmp_path):
     with pytest.raises(records.RecordError, match="0 model_fit results"):
         records.fit_folder(tmp_path)
+
+
+def test_each_die_takes_every_pin_with_en_high():
+    source = (ROOT / "model" / "betrim.va").read_text()
+    pins = re.search(r"^module betrim\(([^)]*)\);", source, re.M).group(1).replace(" ", "").split(",")
+    deck = records.dies_deck("betrim.osdi", [(NOMINAL, 32), (NOMINAL, 5)], "op")
+    instances = [line.split() for line in deck.splitlines() if line.startswith("Ndie")]
+    assert [len(words) for words in instances] == [len(pins) + 2] * 2
+    for words in instances:
+        nodes = dict(zip(pins, words[1:]))
+        assert nodes["EN"] == "dvdd"
+        assert (nodes["VOUTP"], nodes["VOUTN"]) == (f"p{instances.index(words)}", f"n{instances.index(words)}")
+    first, second = (dict(zip(pins, words[1:])) for words in instances)
+    assert [first[f"TRIM{bit}"] for bit in range(6)] == ["0"] * 5 + ["dvdd"]
+    assert [second[f"TRIM{bit}"] for bit in range(6)] == ["dvdd", "0", "dvdd", "0", "0", "0"]
