@@ -2,7 +2,8 @@
 
 * SOLVER
 * KLU runs the whole circuit about a sixth faster than the sparse solver, and moved the sweep's samples
-* by less than 1 uV. The block decks keep the sparse solver: under KLU their operating points failed.
+* by less than 1 uV. Decks without this fragment keep the sparse solver, because the loop decks of the
+* regulator and the bleed and the model's fits found no operating point under KLU.
 .option klu
 
 * SUPPLY AND REFERENCE

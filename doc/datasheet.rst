@@ -29,7 +29,9 @@ and a 6-bit DAC on the bleed current trims the offset in 0.25 °C steps. Every
 resistor that sets a ratio is built from one rhigh unit (RU, 2 x 16 µm), so slope
 and offset depend on ratios, nf x ln 8 and VREF. The PTAT core is drawn
 (234.4 x 336.9 µm), and every transistor figure below simulates its extracted
-netlist (capacitance only) with the other blocks as schematic.
+netlist (capacitance only) with the other blocks as schematic. A figure given with
+its bench comes from the ``.ci/run`` of commit add3fef on a clean clone, and a record
+names its make target and the commit it was made on.
 
 A small sequencer in the chip's 1.2 V logic steps the chop states and tells the ADC
 when to sample, and a Python procedure maps one reading at 37 °C to the trim code.
@@ -122,7 +124,7 @@ Transfer
 The reading is the four-state average of VOUTP - VOUTN on the ADC's capacitors, in
 degrees as (VOUTP - VOUTN) / 8.0 mV - 30. The nominal output is 80 mV at -20 °C,
 536 mV at 37 °C and 920 mV at 85 °C. The npn13G2's emission coefficient rises with
-temperature, so the transfer keeps a convex bow of about 0.6 °C after the one-point
+temperature, so the transfer keeps a convex bow of 0.4 to 0.6 °C after the one-point
 trim, which the model carries as nf(T).
 
 .. list-table::
@@ -134,47 +136,50 @@ trim, which the model carries as nf(T).
      - slow_cold
      - fast_hot
    * - Reading at 37 °C and code 32 (mV)
-     - 536.01
-     - 536.55
-     - 535.19
+     - 536.02
+     - 536.59
+     - 535.11
    * - Code of the 37 °C trim
      - 32
      - 32
      - 32
    * - Slope, -20 to 85 °C (mV/°C)
-     - 8.022
-     - 8.025
-     - 8.021
+     - 8.007
+     - 8.010
+     - 8.006
    * - Error after the one-point trim (°C)
-     - 0.56
-     - 0.65
-     - 0.46
+     - 0.50
+     - 0.59
+     - 0.38
    * - Error after the two-point trim (°C)
-     - 0.44
-     - 0.44
      - 0.45
+     - 0.45
+     - 0.46
 
 These figures are from the sweep bench of ``make test`` (``signoff run
-signoff/betrim.toml``, extracted core) in the ``.ci/run`` of commit 310ed76, which
-steps the four states with the sequencer at 13 temperatures from -20 to 85 °C. The
-model, fitted at each corner from block runs (model_fit), gives slopes of 8.019,
-8.020 and 8.018 mV/°C and errors of 0.56, 0.66 and 0.45 °C in 1 °C steps (``make
-model-transfer``).
+signoff/betrim.toml``, extracted core) in the ``.ci/run`` of commit add3fef, which
+steps the four states with the sequencer at seven temperatures from -20 to 85 °C.
+The record at 13 temperatures (``make sweep-full``, same netlists, run on the same
+commit) gives the same errors, slopes of 8.009, 8.012 and 8.008 mV/°C and two-point
+errors of 0.455, 0.455 and 0.460 °C. The model, fitted at each corner from block
+runs (model_fit), gives slopes of 8.006, 8.006 and 8.006 mV/°C and errors of 0.49,
+0.60 and 0.38 °C in 1 °C steps (``make model-transfer``, same commit).
 
 .. image:: plots/error_corners.png
 
-One die of the mismatch record (``make die``, sample 1 at tt, extracted core) shows how
-far a single state can lie from the average while the average stays on the line.
-This die trims to code 30 and keeps 0.65 °C.
+One die of the mismatch record (``make die``, sample 1 at tt, extracted core, commit
+add3fef) shows how far a single state can lie from the average while the average
+stays on the line. This die trims to code 39 and keeps 0.50 °C.
 
 .. image:: plots/four_state_curves.png
 
 Single-state window
 ~~~~~~~~~~~~~~~~~~~
 
-Over the 30 seeds of the mismatch bench (tt, extracted core), a single chop state
-lies up to 96.8 mV from the four-state average at -20, 37 and 85 °C after trim, and
-state 00 lies 39.6 mV (one sigma) from the average at 37 °C before trim. The ADC's
+Over the 30 seeds of the mismatch bench (tt, extracted core, CI run of commit
+add3fef), a single chop state lies up to 89.4 mV from the four-state average at -20,
+37 and 85 °C after trim, and state 00 lies 40.6 mV (one sigma) from the average at
+37 °C before trim. The ADC's
 differential input range must therefore accept each state from about -40 mV at
 -20 °C to about 1.04 V at 85 °C (three sigma about the nominal 80 and 920 mV). VOUTP
 then stays above 0.48 V, where the bleed sink still has its compliance.
@@ -182,13 +187,14 @@ then stays above 0.48 V, where the bleed sink still has its compliance.
 Trim coverage
 ~~~~~~~~~~~~~
 
-The 30 seeds read 534.7 mV on average at 37 °C and code 32, with 18.08 mV of sigma,
-and need codes 16 to 47. The trim range from code 32 is 8.13 °C up and 7.88 °C down
-at tt, 8.05 and 7.80 °C at fast_hot, so a die is covered while its untrimmed reading
-lies within about 3.6 sigma of the mean, which is 99.97 % of dies for a normal
-spread. The seeds are run at tt only, and the other corners are taken to have the
-same spread about their own offset. None of 300 model dies drawn from the seeds' joint spread of offset
-and slope falls outside the range (``make model-dies``, codes 9 to 60).
+The 30 seeds read 533.2 mV on average at 37 °C and code 32, with 17.98 mV of sigma,
+and need codes 13 to 49. The trim range from code 32 is 8.02 °C up and 7.77 °C down
+at tt and 8.01 and 7.76 °C at slow_cold (trim bench), so a die is covered while its
+untrimmed reading lies within 3.4 sigma below the mean and 3.6 sigma above it, which
+is 99.95 % of dies for a normal spread. The seeds are run at tt only, and the other corners are taken to have the
+same spread about their own offset. None of 300 model dies drawn from the seeds'
+joint spread of offset and slope falls outside the range (``make model-dies``, codes
+9 to 60, commit add3fef).
 
 Start-up
 ~~~~~~~~
@@ -225,10 +231,10 @@ field is missing, a value is not a number, the code read is not a whole number f
 code lands outside 0 to 63. Every good row is still written, and the exit status is 1
 when a row was refused and 2 when the file cannot be used.
 
-The DAC's step is 2.01 to 2.06 mV over the corners, against the procedure's 2.0 mV,
-so a die trimmed far from code 32 keeps up to 2.7 mV (0.33 °C) at slow_cold. Running
-the procedure again on readings taken at the codes it wrote moves such a die by one
-code and leaves at most half a step.
+The DAC's step is 2.000 to 2.007 mV over the corners (trim bench), against the
+procedure's 2.0 mV, so a die trimmed 32 codes from code 32 keeps at most 1.2 mV
+(0.15 °C): half a step and 0.2 mV of step error. Running the procedure again on
+readings taken at the codes it wrote moves a die by at most one code.
 
 .. image:: plots/trim_transfer.png
 
@@ -238,15 +244,15 @@ Two-point trim
 Where a second bath is available, the die is read at -20 and 85 °C at the code of its
 37 °C trim, and the two readings set the gain and offset of the conversion from
 volts to degrees in the reader. The DAC code is not changed. The ends of the range
-are chosen because the bow that the one-point trim leaves is convex (+0.3 °C at
--20 °C, 0 near 25 °C, +0.56 °C at 85 °C at tt): a line through 37 and 85 °C falls
-0.63 °C below the curve at -20 °C and gives 0.96 °C, while a line through the two
-ends spreads the bow over the whole range. The ends also take out each die's own
-slope error, which the one-point trim cannot. The two-point error is 0.44 to 0.45 °C
-at the three corners against 0.46 to 0.65 °C after one point (sweep), and 0.46 °C
-worst over the 30 trimmed seeds against 1.43 °C (mismatch). Points near -5 and
-70 °C would give about 0.25 °C on the nominal die, but the mismatch bench reads each
-seed only at -20, 37 and 85 °C, so the ends are the points that its seeds can show.
+are chosen because the bow that the one-point trim leaves is convex (+0.41 °C at
+-20 °C, 0 near 30 °C, +0.50 °C at 85 °C at tt): a line through 37 and 85 °C would
+leave the bow's whole curvature at -20 °C, while a line through the two ends spreads
+it over the range. The ends also take out each die's own slope error, which the
+one-point trim cannot. The two-point error is 0.45 to 0.46 °C at the three corners
+against 0.38 to 0.59 °C after one point (sweep), and 0.47 °C worst over the 30
+trimmed seeds against 1.51 °C (mismatch). Points inside the range would suit the
+nominal die better, but the mismatch bench reads each seed only at -20, 37 and
+85 °C, so the ends are the points that its seeds can show.
 
 ADC timing
 ----------
@@ -309,17 +315,17 @@ unknown output after reset.
 Supply and noise
 ----------------
 
-The output moves 0.37 to 0.43 mV over a 2.7 to 3.6 V supply at 37 °C and VREG
-0.49 to 0.57 mV (supply bench, four states at each level). The model gives 0.37 to
-0.45 mV (``make model-supply``). Supply rejection from VDD to the output is 31.2 to
+The output moves 0.37 to 0.44 mV over a 2.7 to 3.6 V supply at 37 °C and VREG
+0.49 to 0.57 mV (supply bench, four states at each level, CI run of commit add3fef). The model gives 0.37 to
+0.45 mV (``make model-supply``, commit add3fef). Supply rejection from VDD to the output is 31.2 to
 37.4 dB at 100 kHz (psr bench, CHOP 00, 37 °C), with its lowest point of about
-30.4 dB near 180 kHz at slow_cold. The supply current is 52.1 µA at tt, 3.0 V and
+30.2 dB near 140 kHz at slow_cold. The supply current is 52.3 µA at tt, 3.0 V and
 27 °C (idd bench).
 
 .. image:: plots/supply_rejection.png
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise at
-CHOP 00 (``make noise``, tt, 27 °C, extracted core). The spectrum of VOUTP - VOUTN
+CHOP 00 (``make noise``, tt, 27 °C, extracted core, commit add3fef). The spectrum of VOUTP - VOUTN
 with the ADC's 2 pF on both outputs, integrated from 1 Hz to 100 MHz, gives 0.94 mV
 rms on one sample. Weighted by the power gain of the mean of four samples 5 µs apart,
 it gives 0.61 mV rms (0.076 °C) on one reading, most of it flicker noise below
@@ -331,20 +337,57 @@ three states and the ends of the temperature range.
 Off mode
 --------
 
-With EN at 0, or with DVDD down while EN is 1, the regulator is off, VREG is held
-at VSS and VOUTP and VOUTN are pulled to VSS. The EN input runs on VDD and holds no
-state, so the macro turns off whenever EN's driver loses DVDD. While EN is 1 the
-input draws 0.16 to 0.46 µA from VDD through its pull-up, and its pull-down takes
-0.27 µA from EN's driver at 1.2 V.
+With EN at 0, or with DVDD down while EN is 1, the regulator's bias is cut, its pass
+gate is pulled to VDD, VREG is pulled to VSS, and VOUTP and VOUTN are pulled to VSS.
+The EN input runs on VDD and holds no state: the pin drives an NMOS that pulls a node
+down against a weak rhigh to VDD, so the macro turns off whenever EN's driver loses
+DVDD. A 4.4 MΩ pull-down holds an undriven pin at 0. While EN is 1 the input stage
+draws 0.16 to 0.46 µA from VDD through its pull-up, and the pull-down takes 0.27 µA
+from EN's driver at 1.2 V.
 
-The VDD current with EN at 0 and DVDD up is 0.48 to 2.2 nA from -20 to 85 °C at the
-three corners (``make off-current``, mean over 35 to 40 µs after a 10 µs supply
-ramp). The enable bench gives 1.2 to 2.3 nA at 85 °C 10 to 15 µs after the ramp with
-DVDD down, and 2.4 to 3.4 nA 15 to 20 µs after DVDD falls with EN at 1, when VREG is
-still discharging. Both are held below 100 nA at 85 °C. After EN rises the
-sequencer steps from the next clock edge, the first reading comes 19.8 µs later, and
-the reading is within 1 °C of its final value after 24.8 to 34.8 µs at -20 and
-85 °C at every corner (enable bench, extracted core).
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (enable bench)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - VDD current, EN at 0 and DVDD down, 85 °C (nA)
+     - 100, aim 10
+     - 1.17
+     - 1.49
+     - 2.28
+   * - VDD current after DVDD falls with EN at 1, 85 °C (nA)
+     - 100
+     - 10.7
+     - 16.2
+     - 7.0
+   * - Wake, EN rising to within 1 °C of the final reading, -20 / 85 °C (µs)
+     - 50
+     - 29.8 / 29.8
+     - 34.8 / 29.8
+     - 29.8 / 24.8
+   * - EN stage current with EN at 1, -20 / 85 °C (µA)
+     -
+     - 0.23 / 0.29
+     - 0.16 / 0.21
+     - 0.36 / 0.46
+
+The enable bench ramps VDD in 10 µs with DVDD at 0, reads the off current over 5 µs
+ending 15.5 µs after the ramp, raises DVDD at 25.5 µs and EN at 30.2 µs, lets the
+four-state reading settle, and lets DVDD fall at 85.5 µs with EN still at 1. The
+current after DVDD falls is the mean over the last 5 µs of the run, 7 to 12 µs after
+the fall, while VREG is still discharging (2 to 13 mV at the end of the run), so it
+reads above the level where it settles. After EN rises the sequencer steps from the
+next clock edge, and the first reading comes 19.8 µs later. The figures are from the
+CI run of commit add3fef (extracted core).
+
+With EN at 0 and DVDD up, the VDD current is 0.49 to 2.2 nA from -20 to 85 °C at the
+three corners (``make off-current``, mean over 25 to 30 µs after a 10 µs supply ramp,
+extracted core, made on commit 5ec64b0, whose circuit is that of add3fef, with the
+core's shorted dummies still in the simulated netlist).
 
 .. image:: plots/off_current.png
 
@@ -353,7 +396,8 @@ Records on the model
 
 Records too long for CI run on the model, fitted by model_fit at each corner from
 block runs of the same netlists (``make model-fits``). The model agrees with the
-whole circuit within 0.03 to 0.11 mV at -20, 37 and 85 °C (model bench).
+whole circuit within 0.09 to 0.14 mV at -20, 37 and 85 °C (model bench). The records
+below were made on commit add3fef, the dies from the 30 seeds of its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -362,13 +406,13 @@ whole circuit within 0.03 to 0.11 mV at -20, 37 and 85 °C (model bench).
    * - Record (make target)
      - Result
    * - Transfer after the 37 °C trim in 1 °C steps (model-transfer)
-     - code 32 at every corner, slope 8.019 / 8.020 / 8.018 mV/°C, worst error
-       +0.56 / +0.66 / +0.45 °C at tt / slow_cold / fast_hot
+     - code 32 at every corner, slope 8.006 / 8.006 / 8.006 mV/°C, worst error
+       +0.49 / +0.60 / +0.38 °C at tt / slow_cold / fast_hot
    * - Trim of 300 dies drawn from the 30 seeds' joint spread of offset and slope
        (model-dies, tt)
      - none outside the trim range, codes 9 to 60, worst error after trim
-       1.74 °C, 99th percentile 1.43 °C, median 0.69 °C, no die over 2.0 °C.
-       Slope 7.859 to 8.231 mV/°C, so one die of the 300 misses the 7.8 to
+       1.86 °C, 99th percentile 1.58 °C, median 0.73 °C, no die over 2.0 °C.
+       Slope 7.831 to 8.250 mV/°C, so one die of the 300 misses the 7.8 to
        8.2 mV/°C of the trimmed-mismatch row
    * - Output against supply, 2.7 to 3.6 V in 50 mV steps, 37 °C (model-supply)
      - 0.40 / 0.37 / 0.45 mV at tt / slow_cold / fast_hot
@@ -380,17 +424,17 @@ Results at every corner
 -----------------------
 
 The table holds every row of the sign-off at every corner, from the run of ``signoff
-run signoff/betrim.toml`` made by ``make test`` in the ``.ci/run`` of commit 310ed76
+run signoff/betrim.toml`` made by ``make test`` in the ``.ci/run`` of commit add3fef
 on a clean clone, and is generated from that run's values by ``make results-table``.
 "Extracted core" means that ptat_core is simulated from its extracted netlist
 (capacitance only) and the other blocks as schematic. "Model" is the Verilog-A model
 fitted from block runs at the corner, and "logic" the sequencer's benches and flow.
 The margin is the distance of the worst value from the limit. Rows marked stretch
 gate nothing. The mismatch rows are 30 seeds at tt and 37 °C, and their four-state
-sigma over the one-state sigma is 0.392 against the goal of at most 0.5. signoff run
+sigma over the one-state sigma is 0.406 against the goal of at most 0.5. signoff run
 signoff/ptat_core.toml holds the drawn core alone: zero DRC errors, an LVS match and
-the settling of the output within 0.1 °C after each chop edge, 1.68 / 2.85 µs at tt,
-3.22 / 3.11 µs at slow_cold and 1.58 / 2.43 µs at fast_hot at -20 / 85 °C against 4
+the settling of the output within 0.1 °C after each chop edge, 1.76 / 2.85 µs at tt,
+3.23 / 3.11 µs at slow_cold and 1.52 / 2.43 µs at fast_hot at -20 / 85 °C against 4
 µs (chopsettle, extracted core).
 
 .. include:: results_table.rst

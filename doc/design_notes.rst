@@ -533,6 +533,12 @@ Operating points 1 mV off after source stepping
   of the mismatch bench (below). Every deck of operating points now fails when ngspice
   reports source stepping or a transient operating point.
 
+Model records that lost a pin
+  When EN was added, the decks of model.records kept their old instance line, one node
+  short, so EN sat at 0 and every later pin moved up by one. The CI benches did not use
+  those decks, and ``make model-dies`` next stopped on a singular matrix. The dies now
+  get EN from DVDD, and a test holds the instance line to the model's pins.
+
 Mismatch bench slower as operating points than planned
   A fresh operating point of the whole circuit takes about 2,470 Newton iterations (12 to
   23 CPU s on the shared machine). A dc sweep starts each point from the one before,
@@ -620,6 +626,126 @@ VREG of 0.2 V early in the supply ramp
   0.16 to 0.22 V in the first 3 us of the ramp with EN at 0. Nothing on VREG starts at
   that level, and VREG is back under 0.2 mV within 2.5 us of the end of the ramp.
 
+CI time
+-------
+
+CI over its bound of 10,000 CPU seconds
+  With the off mode, the loop repairs and the mismatch and trim benches as operating
+  points, ``.ci/run`` on a clean clone used 13,345 CPU s (commit 2a6182d). A second
+  attempt left the core's shorted dummies out of the simulated netlist (above), ran a
+  command bench's processes two at a time, ended the start-up run at 60 us and the
+  enable run 12 us after DVDD falls, and gave chopsettle a 5 ns step with at most 20
+  ns, for 12,744 CPU s (commit 9dfb717, 1,968 s wall). A third attempt runs the enable
+  deck and the whole-circuit decks that share the testbench pins (sweep, mismatch,
+  trim, model, supply, start-up and idd) under KLU, and the sweep in CI at seven
+  temperatures (-20, 0, 20, 37, 50, 70 and 85 C) with the 13 temperatures kept as a
+  record (``make sweep-full``), for 9,197 CPU s (commit add3fef, 1,475 s wall).
+
+  KLU gave the same sweep samples within 1 uV and figures of the enable, mismatch
+  (seed 1) and model benches at tt within 0.1 %, and cut a run by 20 % (sweep), 11 %
+  (enable and the mismatch's operating points) and 8 % (start-up). Under KLU the block
+  decks (regloop, regloop_light, bleedloop and the model's fits) found no operating
+  point, so they keep the sparse solver. The sweep's error curve is smooth and largest
+  at its ends. At tt the seven temperatures give the same error (0.4951 C), a slope
+  0.002 mV/C lower and a two-point error 0.001 C lower than the 13.
+
+  Each bench was then run alone at each corner on commit add3fef's netlists (``signoff
+  sim``, four benches at a time on eight cores). CPU seconds, user and sys, summed over
+  the corners that CI runs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench
+       - tt
+       - slow_cold
+       - fast_hot
+       - in CI
+     * - sweep (seven temperatures)
+       - 362
+       - 358
+       - 404
+       - 1,123
+     * - mismatch (two seeds timed, 30 in CI)
+       - 189
+       -
+       -
+       - about 2,840
+     * - enable
+       - 275
+       - 265
+       - 305
+       - 845
+     * - startup
+       - 189
+       - 195
+       - 224
+       - 608
+     * - model
+       - 190
+       - 178
+       - 191
+       - 559
+     * - supply
+       - 172
+       - 167
+       - 192
+       - 531
+     * - chopsettle (ptat_core)
+       - 69
+       - 100
+       - 80
+       - 248
+     * - trim
+       - 57
+       - 70
+       - 58
+       - 184
+     * - coreloop
+       - 54
+       - 63
+       - 60
+       - 177
+     * - regloop and bleedloop (with the rsil crossing)
+       - 83
+       - 80
+       - 89
+       - about 170
+     * - regloop_light
+       - 35
+       - 31
+       - 33
+       - 99
+     * - model_fit
+       - 29
+       - 34
+       - 32
+       - 95
+     * - psr
+       - 28
+       - 24
+       - 30
+       - 82
+     * - flow, idd, seq
+       - 159
+       -
+       -
+       - 159
+
+  The timed runs of regloop and bleedloop also ran the rsil row at their corner, so
+  CI's share is about half of each plus the fast_hot crossing. The planted faults rerun
+  their rows: the latched EN takes the enable bench at 85 C at three corners (about
+  420 s), and the others model_fit, regloop and seq. The rest of CI's 9,197 s is the
+  layout, its checks and extraction, the builds, pytest and signoff itself.
+
+  What did not help: the sweep with a 200 ns largest step (7 % faster), a slower
+  sequencer clock, the four chop states as one path of small steps in a dc sweep
+  (three fresh starts instead of two, 6,102 Newton iterations against 4,238), a dc
+  sweep of temperature (each step costs about 1 s of model setup, so 36 points took
+  45 s against 9 s for a fresh operating point), source stepping or the transient
+  operating point (a singular matrix at an rhigh internal node), and gmin stepped
+  thirtyfold (9 % fewer iterations).
+
 Changes to the plan
 -------------------
 
@@ -650,10 +776,11 @@ Changes to the plan
 - The regulator's Miller zero resistor is rhigh, like its bias string, rather than
   rsil (Loop gain level with 0 dB at fast_hot with rsil at its high extreme, above).
 - The regulator has two more ports, ON and ONB, from the VDD domain. ON low cuts the
-  bias string and the tail, pulls the pass gate to VDD and lets a weak NMOS pull VREG
-  to VSS. A deck of the regulator with the sensor, since folded into the enable bench, gave 0.35, 0.16 and 1.65 nA from VDD at tt, slow_cold and
-  fast_hot at 85 C with the sensor on VREG. After ON rises, VREG is within 1 % in 0.6
-  to 1.6 us and the output within 1 C in 10 to 16 us (CHOP 00).
+  bias string and the tail, pulls the pass gate to VDD and lets a weak NMOS pull
+  VREG to VSS. A deck of the regulator with the sensor, since folded into the enable
+  bench, gave 0.35, 0.16 and 1.65 nA from VDD at tt, slow_cold and fast_hot at 85 C
+  with the sensor on VREG. After ON rises, VREG is within 1 % in 0.6 to 1.6 us and
+  the output within 1 C in 10 to 16 us (CHOP 00).
 - The EN stage has a 0.1 pF capacitor from VDD to DOWN and a first inverter skewed
   low (ON rose to VDD during the supply ramp, above).
 - The sequencer's en is held high through 1 kOhm in its fragment, so that the enable

@@ -1,17 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and
-were given only the requirements and the plan. They worked concrete cases through
-it by hand, and the plan was fixed before the blocks were designed. A second
-reading of the plan and the specification, during the first cut, added cases A to
-D. A review of the plan for the drawn core, the model and the logic added cases 9 to
-15, of which 12 and 15 came with the model, and a review of the changed plan for the
-model, the trim procedure and the sequencer added cases E to K, and the readings of the
-signed-off macro and of part two of the plan added cases 16 to 30. Each table keeps the failing case, its
-severity, the fix, and the run that now covers it. Bench names are those of
-``signoff/betrim.toml`` and ``signoff/ptat_core.toml``, and a run at "every
-corner" means tt, slow_cold and fast_hot.
+The plan was reviewed before design work by reviewers who had no part in it and were
+given only the requirements and the plan. They worked concrete cases through it by
+hand, and the plan was fixed before the blocks were designed. A second reading of
+the plan and the specification, during the first cut, added cases A to D. A review
+of the plan for the drawn core, the model and the logic added cases 9 to 15, of
+which 12 and 15 came with the model. A review of the changed plan for the model, the
+trim procedure and the sequencer added cases E to K, and the readings of the
+signed-off macro and of part two of the plan added cases 16 to 30. Each table keeps
+the failing case, its severity, the fix, and the run that now covers it. Bench names
+are those of ``signoff/betrim.toml`` and ``signoff/ptat_core.toml``, and a run at
+"every corner" means tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,8 @@ against the netlists and the design notes. None of them ran a simulation. Cases
      - The trim steps run on the bleed with its output stage, the mismatch and trim
        figures are operating points, and each bench is as short as its figure
        allows. The digital mode's test setting of Nc = 64 comes with that mode.
-     - CI's CPU time, given in each closing note; the digital part not built yet
+     - CI's CPU time, 9,197 s on a clean clone of commit add3fef (Design notes,
+       "CI time"); the digital part not built yet
    * - 25
      - A chop state stepped every Nc/4 leaves the chopped devices' flicker noise in a
        long conversion.
@@ -411,7 +412,8 @@ against the netlists and the design notes. None of them ran a simulation. Cases
      - Each new bench was timed at tt before it went into CI, the fifth state applies
        to transient readings alone, and the enable bench takes long steps while the
        logic is down.
-     - CI's CPU time and each bench's, given in each closing note
+     - CI's CPU time, 9,197 s on a clean clone of commit add3fef, and each
+       bench's, timed at each corner (Design notes, "CI time")
    * - 28
      - An Iref copied from the bleed's sink reference would carry the trim DAC's
        current and make a trim step 1.7 times its size in the digital mode.

@@ -17,7 +17,8 @@ offset in 0.25 °C steps.
 Pin EN switches the macro off between readings. Its input runs on VDD and holds no
 state, so the macro is off whenever EN is low or DVDD is down. Off, the regulator's
 bias is cut, its pass gate is pulled to VDD, VREG falls to VSS and both outputs are
-pulled to VSS, and the macro draws about 1 to 2 nA from VDD.
+pulled to VSS, and the macro draws 0.5 to 2.3 nA from VDD from -20 to 85 °C. After EN
+rises, the reading is within 1 °C of its final value in 25 to 35 µs.
 
     EN --> enable (VDD domain: pin NMOS against an rhigh pull-up, no latch) --ON, ONB--> regulator, output_stage
     VDD, VREF --> regulator --> VREG 2.4 V --+--------------+--------------+
@@ -57,29 +58,31 @@ long for CI.
 The PTAT core (ptat_core) is drawn, and every transistor figure below simulates its
 extracted netlist (capacitance only) with the other blocks as schematic. Every
 figure comes from the `signoff run` of both configurations that `make test` made
-when `.ci/run` ran on a clean clone of commit 310ed76, and the datasheet's table
-(doc/results_table.rst, generated from that run's values by `make results-table`)
-gives every row at every corner with its margin. Both configurations end in SIGNOFF
-PASS on that run.
+when `.ci/run` ran on a clean clone of commit add3fef with an empty HOME, and the
+datasheet's table (doc/results_table.rst, generated from that run's values by
+`make results-table`) gives every row at every corner with its margin. Both
+configurations end in SIGNOFF PASS on that run, which took 9,197 CPU seconds (user
+and sys) and 1,475 s on eight cores. CI runs the sweep at seven temperatures from
+-20 to 85 °C; the record of all 13 (`make sweep-full`) is in the datasheet.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| error after the 37 °C trim, -20 to 85 °C | ≤ 2.0 °C | 0.56 | 0.65 | 0.46 | sweep |
-| slope | 7.8 to 8.2 mV/°C | 8.022 | 8.025 | 8.021 | sweep |
-| main function at typical | ≤ 2.0 °C | 0.56 | | | sweep |
-| output change, 2.7 to 3.6 V, 37 °C | ≤ 4 mV | 0.40 | 0.37 | 0.43 | supply |
-| regulator phase margin | ≥ 50° | 106.1 | 102.3 | 112.4 | regloop |
+| error after the 37 °C trim, -20 to 85 °C | ≤ 2.0 °C | 0.50 | 0.59 | 0.38 | sweep |
+| slope | 7.8 to 8.2 mV/°C | 8.007 | 8.010 | 8.006 | sweep |
+| main function at typical | ≤ 2.0 °C | 0.50 | | | sweep |
+| output change, 2.7 to 3.6 V, 37 °C | ≤ 4 mV | 0.40 | 0.37 | 0.44 | supply |
+| regulator phase margin | ≥ 50° | 98.4 | 102.3 | 93.4 | regloop |
 | core loop phase margin, -20 / 85 °C | ≥ 50° | 90.0 / 89.9 | 89.9 / 89.9 | 90.1 / 90.0 | coreloop |
-| bleed loop phase margin | ≥ 50° | 65.5 | 67.8 | 64.5 | bleedloop |
+| bleed loop phase margin | ≥ 50° | 65.5 | 67.8 | 64.0 | bleedloop |
 | start-up to 1 °C, -20 / 85 °C | ≤ 50 µs | 40.0 / 35.0 | 45.0 / 40.0 | 35.0 / 35.0 | startup |
-| supply current, 3.0 V, 27 °C | ≤ 80 µA | 52.1 | | | idd |
-| four-state spread over one state, 37 °C, 30 seeds | ≤ 0.5 | 0.39 (18.1 / 46.1 mV) | | | mismatch |
-| model against transistors (model and extracted core) | ≤ 2.4 mV | 0.029 | 0.109 | 0.036 | model |
-| settling after a chop edge, -20 / 85 °C (ptat_core configuration) | ≤ 4 µs | 1.68 / 2.85 | 3.22 / 3.11 | 1.58 / 2.43 | chopsettle |
+| supply current, 3.0 V, 27 °C | ≤ 80 µA | 52.3 | | | idd |
+| four-state spread over one state, 37 °C, 30 seeds | ≤ 0.5 | 0.41 (17.98 / 44.28 mV) | | | mismatch |
+| model against transistors (model and extracted core) | ≤ 2.4 mV | 0.091 | 0.144 | 0.096 | model |
+| settling after a chop edge, -20 / 85 °C (ptat_core configuration) | ≤ 4 µs | 1.76 / 2.85 | 3.23 / 3.11 | 1.52 / 2.43 | chopsettle |
 | DRC errors, LVS of the drawn core | 0, match | 0, match | | | ptat_core drc, lvs |
 | sequencer bench failures, unknown outputs after reset (logic) | 0, 0 | 0, 0 | | | seq |
 | routing violations, setup and hold slack at slow and fast (logic) | 0, ≥ 0, ≥ 0 ns | 0, 10.04, 0.19 | | | flow |
-| two-point trim error at -20 and 85 °C (stretch) | ≤ 1.0 °C | 0.44 | 0.44 | 0.45 | sweep |
+| two-point trim error at -20 and 85 °C (stretch) | ≤ 1.0 °C | 0.45 | 0.45 | 0.46 | sweep |
 | supply rejection at 100 kHz (stretch), 37 °C | ≥ 30 dB | 33.8 | 31.2 | 37.4 | psr |
 
 Rows of our own, from the design reviews:
@@ -87,25 +90,36 @@ Rows of our own, from the design reviews:
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | start-up leg residual, -20 and 85 °C | ≤ 1 nA | 0.10 pA | 0.04 pA | 0.30 pA | startup |
-| untrimmed reading at the end of start-up, -20 / 85 °C | ±8 °C | 0.31 / 0.56 | 0.35 / 0.65 | 0.22 / 0.46 | startup |
+| untrimmed reading at the end of start-up, -20 / 85 °C | ±8 °C | 0.41 / 0.50 | 0.46 / 0.59 | 0.31 / 0.38 | startup |
 | VREG change, 2.7 to 3.6 V, 37 °C | ≤ 2.5 mV | 0.52 | 0.49 | 0.57 | supply |
-| regulator phase margin, divider alone (schematic) | ≥ 50° | 65.5 | 66.4 | 67.3 | regloop_light |
-| trim step, smallest to largest of 63 | 1.5 to 2.5 mV | 2.032 to 2.034 | 2.053 to 2.057 | 2.012 to 2.014 | trim |
-| trim range from code 32, up / down | ≥ 7.75 / 7.5 °C | 8.13 / 7.88 | 8.22 / 7.96 | 8.05 / 7.80 | trim |
-| error of each die after its own trim, 30 seeds | ≤ 2.0 °C | worst 1.43 | | | mismatch |
+| regulator phase margin with 6 dB more loop gain, worst crossing | ≥ 45° | 101.7 | 107.5 | 94.3 | regloop |
+| regulator phase margin, sensor present and core held off | ≥ 50° | 92.0 | 98.7 | 83.1 | regloop_light |
+| bleed loop phase margin with 6 dB more loop gain | ≥ 45° | 51.1 | 54.7 | 48.8 | bleedloop |
+| regulator, as is / 6 dB more, rsil at 7.98 Ω/sq | ≥ 50° / ≥ 45° | | | 93.4 / 94.3 | regloop |
+| bleed loop, as is / 6 dB more, rsil at 7.98 Ω/sq | ≥ 50° / ≥ 45° | | | 64.0 / 48.8 | bleedloop |
+| VDD current with EN low and DVDD down, 85 °C | ≤ 100 nA (aim 10) | 1.17 | 1.49 | 2.28 | enable |
+| VDD current after DVDD falls with EN high, 85 °C | ≤ 100 nA | 10.7 | 16.2 | 7.0 | enable |
+| wake from EN rising, -20 / 85 °C | ≤ 50 µs | 29.8 / 29.8 | 34.8 / 29.8 | 29.8 / 24.8 | enable |
+| untrimmed reading before DVDD falls, -20 / 85 °C | ±8 °C | 0.41 / 0.50 | 0.46 / 0.59 | 0.31 / 0.38 | enable |
+| trim step, smallest to largest of 63 | 1.5 to 2.5 mV | 2.004 to 2.006 | 2.000 to 2.004 | 2.005 to 2.007 | trim |
+| trim range from code 32, up / down | ≥ 7.75 / 7.5 °C | 8.02 / 7.77 | 8.01 / 7.76 | 8.03 / 7.77 | trim |
+| error of each die after its own trim, 30 seeds | ≤ 2.0 °C | worst 1.51 | | | mismatch |
 | slope of each trimmed die, 30 seeds | 7.8 to 8.2 mV/°C | 7.86 to 8.12 | | | mismatch |
-| two-point error of each die, 30 seeds (stretch) | ≤ 1.0 °C | worst 0.46 | | | mismatch |
-| slope of the model fitted from block runs (model) | 7.8 to 8.2 mV/°C | 8.019 | 8.020 | 8.018 | model_fit |
-| error of the model fitted from block runs (model) | ≤ 2.0 °C | 0.56 | 0.66 | 0.45 | model_fit |
+| two-point error of each die, 30 seeds (stretch) | ≤ 1.0 °C | worst 0.47 | | | mismatch |
+| slope of the model fitted from block runs (model) | 7.8 to 8.2 mV/°C | 8.006 | 8.006 | 8.006 | model_fit |
+| error of the model fitted from block runs (model) | ≤ 2.0 °C | 0.49 | 0.60 | 0.38 | model_fit |
 
 The nominal die trims at code 32 at every corner, and the 30 seeds of the mismatch
-run need codes 16 to 47. The four planted faults (regulator Miller capacitor to VSS,
+run need codes 13 to 49. The five planted faults (regulator Miller capacitor to VSS,
 an npn unit on the wrong stripe of the drawn core, one RU left out of Rout, avg_valid
-after three samples) are each caught by their row. The datasheet
-([doc/datasheet.rst](doc/datasheet.rst)) gives the transfer, the trim procedure, the
-ADC timing, the single-state window, the trim coverage, the noise estimate and the
-records made on the model. The runs at the corner crossings, outside CI
-(`make crossings`), are recorded in [Corner crossings](doc/corner_crossings.rst).
+after three samples, EN latched by a level shifter on VDD) are each caught by their
+row. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the transfer, the
+trim procedure, the ADC timing, the off mode, the single-state window, the trim
+coverage, the noise estimate and the records made on the model. The runs at the
+corner crossings, outside CI (`make crossings`), are recorded in
+[Corner crossings](doc/corner_crossings.rst).
+
+![off current](doc/plots/off_current.png)
 
 ## Tools
 
@@ -132,6 +146,7 @@ sign-off command loads itself. Python packages are installed by the Makefile fro
 | sequencer-vvp, model | the sequencer for d_cosim, the model's OSDI library |
 | model-transfer, model-dies, model-supply | records on the model, outside CI, in build/ |
 | die, noise | one seeded die over temperature and the noise estimate (records/), outside CI |
+| sweep-full | the sweep at 13 temperatures at three corners (records/), outside CI, which runs seven |
 | off-current | the off current from -20 to 85 °C at three corners (records/) and doc/plots/off_current.png, outside CI |
 | plots, results-table | the datasheet's curves and its table, from the last `make test` and `make die` |
 | crossings | each block's shortest bench at the corner crossings (crossings/), outside CI |
