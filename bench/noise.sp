@@ -2,9 +2,6 @@
 .include ../spice/betrim.spice
 .param vdd=3.0 dvdd=1.2
 
-* KLU, which the configuration selects for every other deck, breaks .noise
-.option sparse
-
 * PINS
 * CHOP 00 and code 32.
 Vsup vdd_src 0 {vdd} AC 1

@@ -57,10 +57,9 @@ def test_each_die_takes_every_pin_with_en_high():
     deck = records.dies_deck("betrim.osdi", [(NOMINAL, 32), (NOMINAL, 5)], "op")
     instances = [line.split() for line in deck.splitlines() if line.startswith("Ndie")]
     assert [len(words) for words in instances] == [len(pins) + 2] * 2
-    for words in instances:
-        nodes = dict(zip(pins, words[1:]))
-        assert nodes["EN"] == "dvdd"
-        assert (nodes["VOUTP"], nodes["VOUTN"]) == (f"p{instances.index(words)}", f"n{instances.index(words)}")
     first, second = (dict(zip(pins, words[1:])) for words in instances)
+    for index, nodes in enumerate((first, second)):
+        assert nodes["EN"] == "dvdd"
+        assert (nodes["VOUTP"], nodes["VOUTN"]) == (f"p{index}", f"n{index}")
     assert [first[f"TRIM{bit}"] for bit in range(6)] == ["0"] * 5 + ["dvdd"]
     assert [second[f"TRIM{bit}"] for bit in range(6)] == ["dvdd", "0", "dvdd", "0", "0", "0"]
