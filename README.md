@@ -18,7 +18,8 @@ Pin EN switches the macro off between readings. Its input runs on VDD and holds 
 state, so the macro is off whenever EN is low or DVDD is down. Off, the regulator's
 bias is cut, its pass gate is pulled to VDD, VREG falls to VSS and both outputs are
 pulled to VSS, and the macro draws 0.5 to 2.3 nA from VDD from -20 to 85 °C. After EN
-rises, the reading is within 1 °C of its final value in 25 to 35 µs.
+rises, the reading is within 1 °C of its final value in 25 to 35 µs (enable bench and
+off-current record, extracted core, below and in the datasheet).
 
     EN --> enable (VDD domain: pin NMOS against an rhigh pull-up, no latch) --ON, ONB--> regulator, output_stage
     VDD, VREF --> regulator --> VREG 2.4 V --+--------------+--------------+
