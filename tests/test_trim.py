@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from trim import LSB_V, TrimError, nominal_output, reading_degc, trim_code
+from trim import LSB_V, TrimError, count_degc, nominal_count_ratio, nominal_output, reading_degc, trim_code, trim_count
 from trim.__main__ import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,10 +18,12 @@ def run(capsys, *argv):
     return status, out, err
 
 
-def codes_of(text):
+def codes_of(text, mode="analog"):
     lines = text.splitlines()
-    assert lines[0] == "die,code"
-    return {die: int(code) for die, code in (line.split(",") for line in lines[1:])}
+    assert lines[0] == "die,mode,code"
+    rows = [line.split(",") for line in lines[1:]]
+    assert all(found in ("analog", "digital") for _, found, _ in rows)
+    return {die: int(code) for die, found, code in rows if found == mode}
 
 
 # LIBRARY
@@ -116,6 +118,47 @@ def test_bad_code_read_fails(code_read):
         trim_code(0.536, code_read=code_read)
 
 
+# DIGITAL MODE
+# At Nc = 960 one count is exactly one 0.25 C step of the 240 C span.
+
+def test_nominal_count_points():
+    assert nominal_count_ratio(37) == pytest.approx(0.55)
+    assert nominal_count_ratio(-20) == pytest.approx(75 / 240)
+    assert count_degc(528, 960) == pytest.approx(37.0)
+    assert count_degc(9011, 16384) == pytest.approx(36.997, abs=1e-3)
+
+
+@pytest.mark.parametrize("count, code", [(528, 32), (529, 33), (527, 31), (532, 36), (524, 28), (530, 34)])
+def test_known_counts(count, code):
+    # A part that counts high needs more bleed current, so a higher code.
+    assert trim_count(count, 960) == code
+
+
+def test_count_taken_at_another_code():
+    assert trim_count(531, 960, code_read=40) == 43
+
+
+def test_count_bath_moves_the_target():
+    assert trim_count(528, 960, bath_degc=36.5) == 34
+
+
+@pytest.mark.parametrize("count", [-1, 961, 528.0, 5.5, "528", True, None])
+def test_impossible_count_fails(count):
+    with pytest.raises(TrimError, match="count"):
+        trim_count(count, 960)
+
+
+@pytest.mark.parametrize("nc", [63, 2 ** 16 + 1, 1024.0, None, False])
+def test_impossible_nc_fails(nc):
+    with pytest.raises(TrimError, match="Nc"):
+        trim_count(10, nc)
+
+
+def test_count_outside_trim_range_fails():
+    with pytest.raises(TrimError, match="outside the trim range"):
+        trim_count(960, 960)
+
+
 # COMMAND
 
 def test_known_readings_give_known_codes(capsys):
@@ -188,3 +231,45 @@ def test_help_prints_usage():
 def test_no_arguments_fail():
     done = subprocess.run([sys.executable, "-m", "trim"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2 and "usage:" in done.stderr
+
+
+def test_byte_order_mark_is_read(capsys):
+    assert (CASES / "trim_bom.csv").read_bytes().startswith(b"\xef\xbb\xbf")
+    status, out, err = run(capsys, "--bath", 37, CASES / "trim_bom.csv")
+    assert status == 0 and err == ""
+    assert codes_of(out) == {"M01": 32, "M02": 33}
+
+
+def test_counts_give_digital_codes(capsys):
+    status, out, err = run(capsys, "--bath", 37, "--nc", 960, CASES / "trim_counts.csv")
+    assert status == 1
+    assert codes_of(out) == {}
+    assert codes_of(out, "digital") == {"C01": 32, "C02": 33, "C03": 28, "C04": 34, "C05": 40}
+    path = CASES / "trim_counts.csv"
+    for line, die, says in [(7, "C06", "count '-3'"), (8, "C07", "count 961"), (9, "C08", "count '528.0'"),
+                            (10, "C09", "no count"), (11, "C10", "count 'many'"), (12, "C11", "outside the trim range")]:
+        assert f"{path}:{line}: die {die}: " in err and says in err.split(f"{path}:{line}: die {die}: ")[1].splitlines()[0]
+    assert "5 dies trimmed, 6 rows refused" in err
+
+
+def test_both_modes_give_a_code_each(capsys):
+    status, out, err = run(capsys, "--nc", 960, CASES / "trim_both.csv")
+    assert status == 1
+    assert codes_of(out) == {"D01": 32, "D02": 33}
+    assert codes_of(out, "digital") == {"D01": 32, "D02": 28}
+    assert "trim_both.csv:4: die D03: no count" in err
+
+
+@pytest.mark.parametrize("argv, says", [(["trim_counts.csv"], "--nc must be given"),
+                                        (["trim_known.csv", "--nc", "960"], "--nc must not be given")])
+def test_nc_given_exactly_when_counts_are(capsys, argv, says):
+    status, out, err = run(capsys, "--bath", 37, CASES / argv[0], *argv[1:])
+    assert status == 2 and out == "" and says in err
+
+
+@pytest.mark.parametrize("nc", ["63", "65537", "1e3", "x"])
+def test_bad_nc_option_fails(capsys, nc):
+    with pytest.raises(SystemExit) as stop:
+        main(["--bath", "37", "--nc", nc, str(CASES / "trim_counts.csv")])
+    assert stop.value.code == 2
+    assert "--nc" in capsys.readouterr().err
