@@ -223,13 +223,31 @@ procedure takes a file of readings and writes the codes:
 
    python3 -m trim --bath 37.05 readings.csv -o codes.csv
 
-The readings file is CSV with the header ``die,reading_mv,code_read`` and an optional
-``bath_degc`` column for a bath temperature on each row. The codes go out as
-``die,code``. A row is refused, and named on stderr with its line and die, when a
-field is missing, a value is not a number, the code read is not a whole number from
-0 to 63, the die was already read, the bath lies more than 2 °C from 37 °C, or the
-code lands outside 0 to 63. Every good row is still written, and the exit status is 1
-when a row was refused and 2 when the file cannot be used.
+The readings file is CSV with the header ``die,code_read`` and one or both of
+``reading_mv`` (the analog mode) and ``count`` (the digital mode), with an optional
+``bath_degc`` column for a bath temperature on each row. A file that begins with a
+UTF-8 byte-order mark, as spreadsheet exports write it, is read. The codes go out as
+``die,mode,code``, one row for each mode read, because each mode keeps its own code.
+A row is refused, and named on stderr with its line and die, when a field is missing,
+a value is not a number, the code read is not a whole number from 0 to 63, the die
+was already read, the bath lies more than 2 °C from 37 °C, or the code lands outside
+0 to 63. Every good row is still written, and the exit status is 1 when a row was
+refused and 2 when the file cannot be used.
+
+In the digital mode the reading is the count D of Nc periods, given with ``--nc``,
+and the nominal transfer is
+
+.. code-block:: text
+
+   T = 240 °C x D / Nc - 95 °C
+
+so one code moves the reading by 0.25 °C in either mode. A count that is negative,
+above Nc or not a whole number is refused, and so is an Nc outside 64 to 65,536.
+At Nc = 2^14 one count is 0.0146 °C, a seventeenth of a step.
+
+.. code-block:: text
+
+   python3 -m trim --bath 37.05 --nc 16384 readings.csv -o codes.csv
 
 The DAC's step is 2.000 to 2.007 mV over the corners (trim bench), against the
 procedure's 2.0 mV, so a die trimmed 32 codes from code 32 keeps at most 1.2 mV

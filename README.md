@@ -152,9 +152,10 @@ sign-off command loads itself. Python packages are installed by the Makefile fro
 | plots, results-table | the datasheet's curves and its table, from the last `make test` and `make die` |
 | crossings | each block's shortest bench at the corner crossings (crossings/), outside CI |
 
-The production trim reads a CSV file of die readings and writes their codes:
+The production trim reads a CSV file of die readings (volts in the analog mode, counts in the
+digital mode) and writes a code for each mode read:
 
-    python3 -m trim --bath 37.05 readings.csv -o codes.csv
+    python3 -m trim --bath 37.05 --nc 16384 readings.csv -o codes.csv
 
 ![four-state curves](doc/plots/four_state_curves.png)
 ![error at three corners](doc/plots/error_corners.png)
