@@ -5,7 +5,7 @@ SIM_FOLDER := build/signoff/betrim.sim
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DUMMIES := rows
 
-.PHONY: setup test unit layout extracted layout-plot signoff sweep plots crossings clean sequencer-vvp seq-chop \
+.PHONY: setup test unit layout extracted layout-plot signoff sweep plots crossings clean sequencer-vvp seq-chop readout-vvp \
 	model model-fits model-transfer model-dies model-supply noise die off-current sweep-full results-table
 
 setup:
@@ -13,7 +13,7 @@ setup:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2"; exit 1; }
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
-test: setup unit extracted sequencer-vvp model signoff
+test: setup unit extracted sequencer-vvp readout-vvp model signoff
 
 unit:
 	$(PYTHON) -m pytest -q
@@ -46,6 +46,14 @@ seq-chop: build/rtl/sequencer.vvp
 	sed 's#$$ROOT#$(CURDIR)#' bench/sequencer.spice > build/seq/chop/sequencer.spice
 	cp bench/sequencer_chop.sp build/seq/chop/
 	cd build/seq/chop && ngspice -b sequencer_chop.sp | grep chop_late
+
+# READOUT
+# The decks that include bench/readout.spice need build/rtl/readout.vvp. The readout bench builds its own.
+build/rtl/readout.vvp: rtl/readout.sv rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+readout-vvp: build/rtl/readout.vvp
 
 # Both configurations side by side, each with its own log, then both verdicts. signoff already runs
 # every corner and seed side by side, so a command bench runs at most two ngspice processes of its own:
