@@ -1,8 +1,8 @@
-export DESIGN_NAME = sequencer
-export DESIGN_NICKNAME = betrim_sequencer
+export DESIGN_NAME = readout
+export DESIGN_NICKNAME = betrim_readout
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(BETRIM_ROOT)/rtl/sequencer.sv
+export VERILOG_FILES = $(BETRIM_ROOT)/rtl/readout.sv $(BETRIM_ROOT)/rtl/sequencer.sv
 export SDC_FILE = $(BETRIM_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

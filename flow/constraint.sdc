@@ -1,4 +1,4 @@
-current_design sequencer
+current_design readout
 
 set period 20.0
 create_clock -name clk -period $period [get_ports clk]

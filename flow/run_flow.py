@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build/flow"
 PLATFORM = "ihp-sg13g2"
-NICKNAME = "betrim_sequencer"
+NICKNAME = "betrim_readout"
 CORES = 2
 
 
