@@ -626,6 +626,39 @@ VREG of 0.2 V early in the supply ramp
   0.16 to 0.22 V in the first 3 us of the ramp with EN at 0. Nothing on VREG starts at
   that level, and VREG is back under 0.2 mV within 2.5 us of the end of the ramp.
 
+Readout logic
+-------------
+
+Conversion 38 counts high in the testbench's first cut
+  The first modulator model integrated continuously between events, and on SDRST
+  falling it added the input over the whole time since its last event, which lay in
+  the reset. The first conversion at Iin / Iref = 0.41 read 64 of 64 and the others
+  up to 5 counts high, while the readout counted the model's decisions exactly. SDRST
+  now sets the charge to zero, and the model adds one period's charge at each SDCLK
+  edge.
+
+Counts 1.5 above Nc x Iin / Iref with BS 700 ns late
+  The same model steered Iref from the delayed BS pin, so the feedback lagged each
+  decision by the pin's delay and the residue at the end grew by Iref times that
+  delay. The steering now follows the decision at once and only the pin is late,
+  which is the delay that the readout has to tolerate. Every count is then within
+  one of Nc x Iin / Iref at 40 and 700 ns.
+
+Late BS read on the falling edge passed the testbench
+  The late case first ran BS 450 ns late, under half a period, where a readout that
+  reads BS on the falling edge of clk counts the same decisions. At 700 ns such a
+  readout misses the last decision, which was 0 at the two inputs then run, so it
+  still passed. The late case now runs at six inputs at Nc = 64 and one at 1024,
+  and that readout fails it.
+
+SDCLK read high on the falling edge of clk
+  The testbench's checks ran on the falling edge of clk and read SDCLK before the
+  gate's output had followed clk. They now run 100 ns after the falling edge.
+
+Enum assigned through a conditional operator
+  Icarus 13 refuses ``phase <= awake ? HOLD : WAIT`` without a cast. The readout
+  uses an if and an else.
+
 CI time
 -------
 
