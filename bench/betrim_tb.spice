@@ -38,7 +38,8 @@ Rtrim4 trim4_src trim4 1k
 Rtrim5 trim5_src trim5 1k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
+Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn mode sdclk sdrst bs betrim
+.include analog_pins.spice
 
 * ADC SAMPLING CAPACITORS
 .include adc_load.spice

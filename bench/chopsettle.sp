@@ -29,7 +29,8 @@ Rtrim3 0 trim3 1k
 Rtrim4 0 trim4 1k
 Rtrim5 dvdd trim5 1k
 Ren dvdd en 1k
-Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
+Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn mode sdclk sdrst bs betrim
+.include analog_pins.spice
 
 * ADC INPUTS HELD
 Cadcp voutp 0 2p

@@ -1,18 +1,20 @@
 * Betrim off mode: off current, wake on EN and turn-off when DVDD falls with EN high
 .include ../spice/betrim.spice
-.include sequencer.spice
+.include readout.spice
 .param vdd=3.0 dvdd=1.2 code=32
 
 * The whole circuit runs under KLU, as in betrim_tb.spice
 .option klu
 
 * EVENTS
-* EN rises between the clock edges at 30 and 31 us, so the sequencer first sees it at 31 us and its
+* EN rises between the clock edges at 30 and 31 us, so the readout first sees it at 31 us and its
 * states end on the ADC's 5 us grid. The run ends 12 us after DVDD falls, with VREG down to a few mV.
 .param dvdd_rise=25.5u en_rise=30.2u dvdd_fall=85.5u
 
-* The chip's logic is down until DVDD rises, so the sequencer's clock starts then, on the whole microsecond.
-.param seq_clock_start=25u
+* The chip's logic is down until DVDD rises, so the readout's clock starts then, on the whole microsecond.
+* The readout runs the analog mode and is never asked for a conversion.
+.param readout_clock_start=25u readout_mode=0 readout_mode_change=1 readout_settle=4
+.param readout_en_rise={en_rise} readout_en_fall=1 readout_start=1
 
 * SUPPLY AND REFERENCE
 Vsup vdd_src 0 PWL(0 0 10u {vdd})
@@ -24,16 +26,21 @@ Vdvdd dvdd_src 0 PWL(0 0 {dvdd_rise} 0 {dvdd_rise+1u} {dvdd} {dvdd_fall} {dvdd} 
 Rdvdd dvdd_src dvdd 100
 
 * LOGIC PINS
-* Every pin is driven by logic on DVDD, so none can be above it.
-Ven_logic en_logic 0 PWL(0 0 {en_rise} 0 {en_rise+1n} 1)
-Ben en_src 0 V=v(dvdd_src)*v(en_logic)
-Ren en_src en 1k
-Eseq_en seq_en_a 0 en_src 0 {1/dvdd}
-* The sequencer's bridges drive a fixed level, and go on doing so until a clock edge sees EN low.
+* Every pin is driven by logic on DVDD, so none can be above it. The readout's bridges drive a fixed
+* level whatever DVDD does.
+Ben en_logic 0 V=min(v(en_src), v(dvdd_src))
+Ren en_logic en 1k
 Bchop0 chop0_logic 0 V=min(v(chop0_src), v(dvdd_src))
 Bchop1 chop1_logic 0 V=min(v(chop1_src), v(dvdd_src))
 Rchop0 chop0_logic chop0 1k
 Rchop1 chop1_logic chop1 1k
+Bmode mode_logic 0 V=min(v(mode_src), v(dvdd_src))
+Bsdclk sdclk_logic 0 V=min(v(sdclk_src), v(dvdd_src))
+Bsdrst sdrst_logic 0 V=min(v(sdrst_src), v(dvdd_src))
+Rmode mode_logic mode 1k
+Rsdclk sdclk_logic sdclk 1k
+Rsdrst sdrst_logic sdrst 1k
+Cbs bs 0 20f
 Etrim0 trim0_src 0 dvdd_src 0 {floor(code/1)-2*floor(code/2)}
 Etrim1 trim1_src 0 dvdd_src 0 {floor(code/2)-2*floor(code/4)}
 Etrim2 trim2_src 0 dvdd_src 0 {floor(code/4)-2*floor(code/8)}
@@ -48,7 +55,7 @@ Rtrim4 trim4_src trim4 1k
 Rtrim5 trim5_src trim5 1k
 
 * DEVICE UNDER TEST
-Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
+Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn mode sdclk sdrst bs betrim
 
 * ADC SAMPLING CAPACITORS
 .include adc_load.spice

@@ -42,7 +42,8 @@ Rtrim2 0 trim2 1k
 Rtrim3 0 trim3 1k
 Rtrim4 0 trim4 1k
 Rtrim5 dvdd_src trim5 1k
-Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn betrim
+Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp voutn mode sdclk sdrst bs betrim
+.include {ROOT}/bench/analog_pins.spice
 .include {ROOT}/bench/adc_load.spice
 
 .control

@@ -6,6 +6,8 @@ from bench.sweep import RUN_SECONDS, flagged_states, sequencer_text
 from model.fit import SPICE_TROUBLE, FitError, fit, model_card, run_blocks
 
 PINS = "VDD VSS DVDD VREF EN CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN"
+# The model holds the analog mode alone, so the pins of the digital mode end at the wrapper.
+DIGITAL_PINS = "MODE SDCLK SDRST BS"
 STATIC_CHOP = "Vchop0 chop0_src 0 0\nVchop1 chop1_src 0 0"
 
 
@@ -23,7 +25,7 @@ def environment():
 
 def wrapper(params):
     """The betrim subcircuit around the model, so that the testbench instantiates it as the macro."""
-    return "\n".join([model_card(params), f".subckt betrim {PINS}", f"Nmodel {PINS} betrim_fit", ".ends betrim", ""])
+    return "\n".join([model_card(params), f".subckt betrim {PINS} {DIGITAL_PINS}", f"Nmodel {PINS} betrim_fit", ".ends betrim", ""])
 
 
 def _run(folder, name, text):
