@@ -40,17 +40,17 @@ Xshift_trim5 TRIM5 T5 T5B DVDD VREG 0 level_shifter
 * CORE
 * The nets between ptat_core and core_bias (VBP VBPC VBNC here) must match their subcircuits at join.
 Xdriver C1 C1B S1 S1B VREG 0 chop_driver
-Xcore VREG 0 C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VOUTP IBL ptat_core
+Xcore VREG 0 C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VO IBL ptat_core
 Xbias VREG 0 VBP VBPC VBNC core_bias
 
 * OUTPUT
-Xoutput VOUTP VOUTN VREG 0 0 output_stage
+Xoutput VO VOUTP VOUTN VREG 0 0 0 VREG output_stage
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 
 * BLEED, LOOP OPENED AT FBO AND FBI
 * The inductor closes the loop for the operating point only, and the capacitor carries the test signal into FBI.
-Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP FBO FBI bleed
+Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VO FBO FBI IREF bleed
 Lbreak FBO FBI 1G
 * Without the nodeset the operating point fails at slow_cold and falls back to a transient op,
 * which takes minutes through the 1 GH inductor.

@@ -39,14 +39,14 @@ Xshift_trim5 TRIM5 T5 T5B DVDD VREG 0 level_shifter
 * VBPO is the driving side (leg and cascode drains) and VBP the load side (mirror gates and core_bias).
 * Both sides keep their own loads, so the gain comes from a voltage and a current injection at the split.
 Xdriver C1 C1B S1 S1B VREG 0 chop_driver
-Xcore VREG 0 C0 C0B C1 C1B S1 S1B VBPO VBP VBPC VBNC VOUTP IBL ptat_core
+Xcore VREG 0 C0 C0B C1 C1B S1 S1B VBPO VBP VBPC VBNC VO IBL ptat_core
 Xbias VREG 0 VBP VBPC VBNC core_bias
 Vprobe VBP VBPO dc 0 ac 1
 Iprobe 0 VBPO dc 0 ac 0
 
 * BLEED AND OUTPUT
-Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP R0TOP R0TOP bleed
-Xoutput VOUTP VOUTN VREG 0 0 output_stage
+Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VO R0TOP R0TOP IREF bleed
+Xoutput VO VOUTP VOUTN VREG 0 0 0 VREG output_stage
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 

@@ -46,12 +46,12 @@ Xshift_trim5 TRIM5 T5 T5B DVDD VREG 0 level_shifter
 * every copy carry no current. The leg drains (VBPO) are left on their own net, because joining them to VREG
 * would feed the legs past the mirror. The start-up leg still pulls on VBP and draws its current from VREG.
 Xdriver C1 C1B S1 S1B VREG 0 chop_driver
-Xcore VREG 0 C0 C0B C1 C1B S1 S1B legs_open VREG VBPC VBNC VOUTP IBL ptat_core
+Xcore VREG 0 C0 C0B C1 C1B S1 S1B legs_open VREG VBPC VBNC VO IBL ptat_core
 Xbias VREG 0 VREG VBPC VBNC core_bias
 
 * BLEED AND OUTPUT
-Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP R0TOP R0TOP bleed
-Xoutput VOUTP VOUTN VREG 0 0 output_stage
+Xbleed VREG 0 IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VO R0TOP R0TOP IREF bleed
+Xoutput VO VOUTP VOUTN VREG 0 0 0 VREG output_stage
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 

@@ -79,11 +79,11 @@ def bleed_deck(feed, header, netlist):
 Vreg vreg_src 0 {vreg:.6g}
 Rreg vreg_src vreg {VREG_OHMS}
 Ibl 0 ibl {ibl:.6e}
-Icore 0 voutp {core:.6e}
+Icore 0 vo {core:.6e}
 Vcode code 0 0
 {trim_pins("vreg_src")}
-Xbleed vreg 0 ibl {pins} voutp r0top r0top bleed
-Xout voutp voutn vreg 0 0 output_stage
+Xbleed vreg 0 ibl {pins} vo r0top r0top iref bleed
+Xout vo voutp voutn vreg 0 0 0 vreg output_stage
 .control
 set num_threads=1
 dc vcode 0 {last} 1

@@ -96,9 +96,9 @@ def output_deck(header, netlist, temperatures=FIT_DEGC):
     body = f"""
 Vreg vreg 0 {VREG_NOMINAL}
 Vregb vregb 0 {VREG_NOMINAL}
-XOUTA voutpa voutna vreg 0 0 output_stage
+XOUTA voutpa pina voutna vreg 0 0 0 vreg output_stage
 Vpa voutpa 0 {nominal_voutp(27):.6f}
-XOUTB voutpb voutnb vregb 0 0 output_stage
+XOUTB voutpb pinb voutnb vregb 0 0 0 vregb output_stage
 Vpb voutpb 0 {nominal_voutp(27):.6f}
 Vnb voutnb 0 {VOUTN_HELD}
 """
@@ -123,7 +123,7 @@ def bleed_deck(header, netlist, iptat, temperatures=FIT_DEGC):
         lines += [f"Vreg{code} vreg{code} 0 {VREG_NOMINAL}",
                   f"Ibl{code} 0 ibl{code} {iptat[temperatures[0]]:.6e}",
                   f"Vp{code} voutp{code} 0 {nominal_voutp(27):.6f}",
-                  f"XBLEED{code} vreg{code} 0 ibl{code} {_trim_pins(code, f'vreg{code}')} voutp{code} r0top{code} r0top{code} bleed"]
+                  f"XBLEED{code} vreg{code} 0 ibl{code} {_trim_pins(code, f'vreg{code}')} voutp{code} r0top{code} r0top{code} iref{code} bleed"]
     steps = {}
     for degc in temperatures:
         alters = []

@@ -1,6 +1,6 @@
 * Betrim bleed current sink
 
-.subckt bleed VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP FBO FBI
+.subckt bleed VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP FBO FBI IREF
 
 * Every device longer than 10 um is a series stack of units with one gate, because the kit's
 * PCells stop at L = 10 um. Units are named A, B, ... from the drain.
@@ -121,6 +121,25 @@ XMN14B MN14_1 SUM MN14_2 VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=8
 XMN14C MN14_2 SUM MN14_3 VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 XMN14D MN14_3 SUM VSS VSS sg13_hv_nmos w=40u l=8u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 XC5 SUM VSS cparasitic c=10f $ estimated wire load
+
+* IREF REFERENCE
+* Iref copies the fold ahead of the DAC. A copy of SUM would carry the DAC's current and move Iref with the code.
+XMP19A IRD FOLD MP19_1 VREG sg13_hv_pmos w=4u l=8u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ 4 fold units, a quarter of the R0 current
+XMP19B MP19_1 FOLD MP19_2 VREG sg13_hv_pmos w=4u l=8u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMP19C MP19_2 FOLD VREG VREG sg13_hv_pmos w=4u l=8u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XMN27 IRD VCN NIR VSS sg13_hv_nmos w=6u l=5u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ 3 cascode units of 2u/5u, the density of XMN11
+XMN28A NIR IRD MN28_1 VSS sg13_hv_nmos w=6u l=10u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u $ 3 units of 2u/40u as 4 x 10 um in series, the density of XMN12
+XMN28B MN28_1 IRD MN28_2 VSS sg13_hv_nmos w=6u l=10u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XMN28C MN28_2 IRD MN28_3 VSS sg13_hv_nmos w=6u l=10u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XMN28D MN28_3 IRD VSS VSS sg13_hv_nmos w=6u l=10u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XC6 IRD VSS cparasitic c=5f $ estimated wire load
+
+* IREF SINK
+XMN29 IREF VCN NIS VSS sg13_hv_nmos w=74u l=5u ng=37 as=25.16p ad=25.16p ps=173.16u pd=173.16u $ 37 cascode units, so IREF holds its current down to 0.6 V
+XMN30A NIS IRD MN30_1 VSS sg13_hv_nmos w=74u l=10u ng=37 as=25.16p ad=25.16p ps=173.16u pd=173.16u $ 37 units of the diode's, so Iref is 37/12 of the R0 current
+XMN30B MN30_1 IRD MN30_2 VSS sg13_hv_nmos w=74u l=10u ng=37 as=25.16p ad=25.16p ps=173.16u pd=173.16u
+XMN30C MN30_2 IRD MN30_3 VSS sg13_hv_nmos w=74u l=10u ng=37 as=25.16p ad=25.16p ps=173.16u pd=173.16u
+XMN30D MN30_3 IRD VSS VSS sg13_hv_nmos w=74u l=10u ng=37 as=25.16p ad=25.16p ps=173.16u pd=173.16u
 
 * TRIM DAC
 XMP11 VBD VBD VREG VREG sg13_hv_pmos w=39u l=10u ng=39 as=13.26p ad=13.26p ps=104.52u pd=104.52u $ 39 units, so one unit is about 1/624 of the R0 current

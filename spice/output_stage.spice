@@ -1,10 +1,10 @@
 * Betrim output stage
 
-.subckt output_stage VOUTP VOUTN VREG VSS ONB
+.subckt output_stage VO VOUTP VOUTN VREG VSS ONB MD MDB
 
 * ROUT
-* 20.75 RU from VOUTP to VSS, so N x Rout/Rptat = 41.5, which sets 8.0 mV/C with N = 2 and Rptat = 1 RU
-XRO1 VOUTP rout1 VSS rhigh w=2u l=16u
+* 20.75 RU from VO to VSS, so N x Rout/Rptat = 41.5, which sets 8.0 mV/C with N = 2 and Rptat = 1 RU
+XRO1 VO rout1 VSS rhigh w=2u l=16u
 XRO2 rout1 rout2 VSS rhigh w=2u l=16u
 XRO3 rout2 rout3 VSS rhigh w=2u l=16u
 XRO4 rout3 rout4 VSS rhigh w=2u l=16u
@@ -25,14 +25,14 @@ XRO18 rout17 rout18 VSS rhigh w=2u l=16u
 XRO19 rout18 rout19 VSS rhigh w=2u l=16u
 XRO20 rout19 rout20 VSS rhigh w=2u l=16u
 * Three RU in series, in parallel with one, make the last 0.75 RU.
-XRO21 rout20 VSS VSS rhigh w=2u l=16u
+XRO21 rout20 rlow VSS rhigh w=2u l=16u
 XRO22 rout20 rout22 VSS rhigh w=2u l=16u
 XRO23 rout22 rout23 VSS rhigh w=2u l=16u
-XRO24 rout23 VSS VSS rhigh w=2u l=16u
+XRO24 rout23 rlow VSS rhigh w=2u l=16u
 
 * VOUTN DIVIDER
 * 73 RU over 20 RU: 0.2151 of VREG, 2.2 uA, 189 kOhm seen by the ADC
-XRD1 VREG div1 VSS rhigh w=2u l=16u
+XRD1 divtop div1 VSS rhigh w=2u l=16u
 XRD2 div1 div2 VSS rhigh w=2u l=16u
 XRD3 div2 div3 VSS rhigh w=2u l=16u
 XRD4 div3 div4 VSS rhigh w=2u l=16u
@@ -125,6 +125,15 @@ XRD89 div88 div89 VSS rhigh w=2u l=16u
 XRD90 div89 div90 VSS rhigh w=2u l=16u
 XRD91 div90 div91 VSS rhigh w=2u l=16u
 XRD92 div91 VSS VSS rhigh w=2u l=16u
+
+* MODE SWITCHES
+* MD is high in the digital mode. The pin switch carries no DC current in the analog mode, and in the
+* digital mode it keeps the ADC's sampling charge off VO, which is then the integrator's summing node.
+XMS1 rlow MDB VSS VSS sg13_hv_nmos w=200u l=0.6u ng=20 as=68p ad=68p ps=413.6u pd=413.6u $ opens Rout in the digital mode, 9 to 16 Ohm against 249 kOhm
+XMS2 divtop MD VREG VREG sg13_hv_pmos w=80u l=0.4u ng=8 as=27.2p ad=27.2p ps=165.44u pd=165.44u $ at VREG's end, so VOUTN falls to VSS when off, and the ratio moves under 0.06 mV
+XMS3 VO MDB VOUTP VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pin switch, 0.9 to 5.7 kOhm over 0.4 to 1.6 V with XMS4
+XMS4 VO MD VOUTP VREG sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS half, for the top of the output range
+XMS5 VOUTP MD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the pin at VSS in the digital mode
 
 * OFF-MODE PULL-DOWNS
 * Driven from the VDD domain, because VREG is down in the off mode.

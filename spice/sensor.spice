@@ -15,14 +15,15 @@ XLS7 TRIM5 T5 T5B DVDD VREG VSS level_shifter
 * CORE
 * The core's loop closes here, at its port pair VBPO and VBP.
 XDRV C1 C1B S1 S1B VREG VSS chop_driver
-XCORE VREG VSS C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VOUTP IBL ptat_core
+XCORE VREG VSS C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VO IBL ptat_core
 XBIAS VREG VSS VBP VBPC VBNC core_bias
 
 * BLEED
-* The bleed loop closes here, at its port pair.
-XBLEED VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VOUTP R0TOP R0TOP bleed
+* The bleed loop closes here, at its port pair. IREF stays open until the modulator joins it.
+XBLEED VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VO R0TOP R0TOP IREF bleed
 
 * OUTPUT
-XOUT VOUTP VOUTN VREG VSS ONB output_stage
+* Held in the analog mode (MD at VSS, MDB at VREG) until MODE is added.
+XOUT VO VOUTP VOUTN VREG VSS ONB VSS VREG output_stage
 
 .ends sensor

@@ -25,9 +25,9 @@ def test_circuit_deck_runs_each_code_and_prints_the_feed():
 
 def test_bleed_deck_sweeps_every_code_from_the_feed():
     text = trim_dac.bleed_deck([2.40298, 4.82411e-06, 9.64821e-06], "/h.spice", "/n.spice")
-    assert "dc vcode 0 63 1" in text and "Xout voutp voutn vreg 0 0 output_stage" in text
+    assert "dc vcode 0 63 1" in text and "Xout vo voutp voutn vreg 0 0 0 vreg output_stage" in text
     assert "Vreg vreg_src 0 2.40298" in text and "Rreg vreg_src vreg 20" in text
-    assert "Ibl 0 ibl 4.824110e-06" in text and "Icore 0 voutp 9.648210e-06" in text
+    assert "Ibl 0 ibl 4.824110e-06" in text and "Icore 0 vo 9.648210e-06" in text
     assert "Rt5b t5b_src t5b 1k" in text and "ng" not in text.split(".control")[0].split("Xbleed")[0].lower()
 
 
@@ -61,7 +61,7 @@ def test_known_dac(fake, capsys):
 def test_bleed_deck_gets_the_feed_of_code_32(fake, tmp_path):
     assert trim_dac.main() == 0
     text = (tmp_path / "trim_bleed.sp").read_text()
-    assert "Vreg vreg_src 0 2.40298" in text and "Icore 0 voutp 9.648210e-06" in text
+    assert "Vreg vreg_src 0 2.40298" in text and "Icore 0 vo 9.648210e-06" in text
 
 
 @pytest.mark.parametrize("deck", ["trim_circuit", "trim_circuit_ends", "trim_bleed"])
