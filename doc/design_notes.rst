@@ -273,6 +273,162 @@ DAC step and trimmed spread before and after stacking
   and three sigma (54.5 mV, 27 steps about code 32) still leaves 4 to 5 steps of the
   range at either end at tt.
 
+Iref for the digital mode
+  Iref is a cascoded NMOS sink whose reference is its own copy of the fold, taken ahead of
+  the DAC. Four fold units (XMP19, each 1 um / 24 um as 3 x 8 um in series) feed a cascoded
+  diode of three sink units (XMN27 and XMN28), and the sink has 37 such units (XMN29 and
+  XMN30). A unit is 2 um / 40 um as 4 x 10 um under a 2 um / 5 um cascode, which is the
+  current density of the bleed's own sink, so both cascodes share VCN. Iref is 4/16 x 37/3
+  of the R0 current and Ibleed at code 32 is 2 x (1 + 33/624) of it, so the design ratio
+  Iref/Ibleed at code 32 is 962/657 (1.46423). Iref x Rout is then 1.2 V x 20.75/20 x 37/24
+  = 1.9194 V, a span of 239.9 C against the 240 C of the trim procedure. The iref bench
+  (extracted core) gives the figures below.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - tt
+       - slow_cold
+       - fast_hot
+     * - Iref, IREF at 1.0 V, code 32 (uA)
+       - 8.100
+       - 5.831
+       - 12.333
+     * - Ibleed at code 32 (uA)
+       - 5.533
+       - 3.983
+       - 8.425
+     * - iref_ratio_pct, against 962/657 (%)
+       - -0.0229
+       - -0.0225
+       - -0.0226
+     * - iref_code_pct, code 63 less code 0 (%)
+       - 2.5e-7
+       - 1.9e-7
+       - 3.8e-7
+     * - iref_flat_pct, IREF from 0.8 to 1.2 V (%)
+       - 0.0027
+       - 0.0062
+       - 0.0015
+     * - iref_swing_pct, worst over 0.6 to 1.6 V (%)
+       - -0.0040
+       - -0.0086
+       - -0.0188
+
+  The four fold units add 12 % to the gate area on FOLD. The bleedloop bench gives 65.50,
+  67.84 and 64.00 deg at tt, slow_cold and fast_hot, and 51.14, 54.66 and 48.82 deg with
+  6 dB more gain, against 65.50, 67.84 and 64.00 deg and 51.15, 54.66 and 48.83 deg before.
+  The trim bench at tt gives the same steps within 1 uV (2.004 to 2.006 mV). The reference
+  branch adds 0.66 uA to the supply current (idd bench at tt, 52.34 to 53.00 uA).
+
+Iref cascode out of saturation at 0.6 V at fast_hot
+  At fast_hot VCN sits at 1.27 V and leaves 0.50 V on the sink units, so with IREF at 0.6 V
+  the cascode XMN29 keeps 0.10 V against 0.19 V of vdsat and leaves saturation. The bottom
+  units stay saturated, and Iref at 0.6 V is still within 0.019 % of its value at 1.0 V
+  (iref bench, fast_hot). The cascode saturates again above about 0.68 V. A lower cascode
+  bias would take the 15 mV that the sink units keep above vdsat at slow_cold, so VCN is
+  kept, because the virtual ground sits near 1.0 V.
+
+Iref bench of 32 CPU s at tt
+  The first iref bench ran the core and one bleed in one deck, with the code as the outer
+  sweep of a dc analysis. Every change of code needed a fresh operating point by gmin
+  stepping, about 10 s each with the core in the deck, and the bench took 32 CPU s at tt.
+  Raising itl2 so that Newton would follow the step took 85 s and fell back on source
+  stepping. The bench now runs the core alone for its copy into IBL, and then one bleed at
+  each of codes 0, 32 and 63 in one deck, fed that current, with IREF swept from 0.6 to
+  1.6 V. Its two ngspice runs take 2.5 and 3.4 CPU s at tt, and the command 8.7 CPU s on the
+  shared machine, against about 18 CPU s for ``signoff sim`` of the bench with its own work.
+
+Output stage
+------------
+
+Mode switches
+  Rout's two branches now end on one node, and one NMOS (XMS1, gate MDB) takes it to VSS. The
+  VOUTN divider is switched at its VREG end by a PMOS (XMS2, gate MD), because opening its VSS
+  end would put VREG on the ADC's input. A transmission gate (XMS3 and XMS4) joins the
+  internal node VO to the VOUTP pin in the analog mode, and in the digital mode it opens and
+  XMS5 holds the pin at VSS, so that the ADC's sampling charge stays off the summing node.
+  The off-mode pull-downs stay on both pins. A block deck of the output stage (VO held,
+  VREG at 2.4 V, no shunt resistors) gives the figures below.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - slow_cold
+       - tt
+       - fast_hot
+     * - XMS1 on-resistance, -20 / 27 / 85 C (Ohm)
+       - 10.2 / 12.5 / 15.6
+       - 9.5 / 11.6 / 14.5
+       - 8.8 / 10.8 / 13.4
+     * - VOUTN lowered by XMS2, -20 / 85 C (mV)
+       - 0.030 / 0.045
+       - 0.030 / 0.046
+       - 0.033 / 0.051
+     * - pin switch, VO at 0.4 / 1.0 / 1.6 V, 85 C (kOhm)
+       - 1.7 / 3.8 / 5.6
+       - 1.6 / 3.2 / 4.8
+       - 1.5 / 2.7 / 4.1
+     * - leakage into VO in the digital mode, VO at 1.0 V, 85 C (nA)
+       - 0.028
+       - 0.088
+       - 0.295
+
+  At fast_hot and 85 C the leakage is 0.286 nA through XMS1 and 0.009 nA through the pin
+  switch, about 0.009 C in the digital mode.
+
+Analog error 0.058 C higher with a 40 um Rout switch
+  With XMS1 at 40 um / 0.5 um (40 to 64 Ohm) the sweep bench at tt read an error of
+  0.5533 C against 0.4951 C and a slope of 8.0098 against 8.0067 mV/C (extracted core). The
+  switch's resistance rises with temperature while rhigh falls, so it adds 0.015 % to Rout
+  at -20 C and 0.029 % at 85 C, which is a slope error that the trim leaves. XMS1 is now
+  200 um / 0.6 um (9 to 16 Ohm), whose leakage at fast_hot and 85 C is 0.29 nA against
+  0.12 nA before. Its gate on VREG adds capacitance to the regulator's output, which lowers
+  the regulator's margins by 2 to 6 deg (below). The benches give the figures below against
+  the netlist before the switches and Iref were added (extracted core).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure
+       - before
+       - after
+     * - sweep, tt: err_max_degc
+       - 0.4951
+       - 0.5142
+     * - sweep, tt: slope_mv_per_degc
+       - 8.0067
+       - 8.0075
+     * - sweep, tt: err_two_point_degc
+       - 0.4539
+       - 0.4557
+     * - sweep, tt: average_mv at 37 C
+       - 536.02
+       - 536.12
+     * - chopsettle, slow_cold: settle_us at -20 / 85 C
+       - 3.229 / 3.110
+       - 3.171 / 3.170
+     * - trim, tt: range up / down (C)
+       - 8.0191 / 7.7678
+       - 8.0195 / 7.7681
+     * - regloop: pm_deg at tt / slow_cold / fast_hot
+       - 98.4 / 102.3 / 93.4
+       - 96.3 / 100.4 / 90.9
+     * - regloop: pm_6db_deg
+       - 101.7 / 107.5 / 94.3
+       - 96.9 / 103.0 / 89.1
+     * - regloop_light: pm_deg
+       - 92.0 / 98.7 / 83.1
+       - 89.0 / 96.5 / 79.1
+     * - regloop_light: pm_6db_deg
+       - 90.0 / 101.0 / 76.9
+       - 84.6 / 96.4 / 70.8
+
+  The chop edges now dip VREG by 60 mV instead of 74 mV at slow_cold and -20 C, because
+  XMS1's gate holds VREG as well.
+
 PTAT core and core bias
 -----------------------
 
