@@ -12,9 +12,10 @@
 .param dvdd_rise=25.5u en_rise=30.2u dvdd_fall=85.5u
 
 * The chip's logic is down until DVDD rises, so the readout's clock starts then, on the whole microsecond.
-* The readout runs the analog mode and is never asked for a conversion.
+* The readout runs the analog mode and is never asked for a conversion. The chip's logic stops when DVDD
+* falls, so the readout sees EN fall as DVDD passes half its level.
 .param readout_clock_start=25u readout_mode=0 readout_mode_change=1 readout_settle=4
-.param readout_en_rise={en_rise} readout_en_fall=1 readout_start=1
+.param readout_en_rise={en_rise} readout_en_fall={dvdd_fall+0.5u} readout_start=1
 
 * SUPPLY AND REFERENCE
 Vsup vdd_src 0 PWL(0 0 10u {vdd})

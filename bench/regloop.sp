@@ -22,7 +22,12 @@ Cinject inject FBI 1
 Vinject inject 0 dc 0 ac 1
 
 * SENSOR LOAD
-Xsensor VREG 0 DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN 0 sensor
+Xsensor VREG 0 DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN 0 MODE SDCLK SDRST BS sensor
+* The analog mode, as the readout holds it
+Rmode MODE 0 1k
+Rsdclk SDCLK 0 1k
+Rsdrst SDRST DVDD 1k
+Cbs BS 0 20f
 Cvoutp VOUTP 0 2p
 Cvoutn VOUTN 0 2p
 

@@ -1,6 +1,6 @@
 * Betrim sensor, every block on VREG
 
-.subckt sensor VREG VSS DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN ONB
+.subckt sensor VREG VSS DVDD CHOP0 CHOP1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VOUTP VOUTN ONB MODE SDCLK SDRST BS
 
 * LEVEL SHIFTERS
 XLS0 CHOP0 C0 C0B DVDD VREG VSS level_shifter
@@ -11,6 +11,7 @@ XLS4 TRIM2 T2 T2B DVDD VREG VSS level_shifter
 XLS5 TRIM3 T3 T3B DVDD VREG VSS level_shifter
 XLS6 TRIM4 T4 T4B DVDD VREG VSS level_shifter
 XLS7 TRIM5 T5 T5B DVDD VREG VSS level_shifter
+XLS8 MODE MD MDB DVDD VREG VSS level_shifter
 
 * CORE
 * The core's loop closes here, at its port pair VBPO and VBP.
@@ -23,7 +24,6 @@ XBIAS VREG VSS VBP VBPC VBNC core_bias
 XBLEED VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VO R0TOP R0TOP IREF bleed
 
 * OUTPUT
-* Held in the analog mode (MD at VSS, MDB at VREG) until MODE is added.
-XOUT VO VOUTP VOUTN VREG VSS ONB VSS VREG output_stage
+XOUT VO VOUTP VOUTN VREG VSS ONB MD MDB output_stage
 
 .ends sensor
