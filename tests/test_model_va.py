@@ -41,7 +41,7 @@ Ven en 0 {enable}
 Vc0 c0 0 1.2
 Vc1 c1 0 0
 {sources}
-Xdut vdd 0 dvdd vref en c0 c1 {trims} voutp voutn betrim
+Xdut vdd 0 dvdd vref en c0 c1 {trims} voutp voutn 0 0 0 bs betrim
 {loads}
 .control
 pre_osdi {osdi}
