@@ -76,6 +76,21 @@ set wr_singlescale
 """
 
 
+def latch_share(path, latches, regulated, state, code, place):
+    """The largest distance of a latch of LATCHES or its complement from its rail, as a share of VREG, with
+    latches as the deck writes them. Fails on a latch that did not resolve, naming the point by place."""
+    furthest = 0.0
+    for name, (true, complement), levels in zip(LATCHES, zip(latches[::2], latches[1::2]),
+                                                expected_levels(state, code)):
+        for suffix, value, level in (("", true, levels[0]), ("b", complement, levels[1])):
+            share = abs(value - level * regulated) / regulated
+            if share > RAIL_SHARE:
+                raise MeasureError(f"{path}: {name}{suffix} sits at {value:.3f} V in {place}, not at its rail, "
+                                   f"so its latch did not resolve")
+            furthest = max(furthest, share)
+    return furthest
+
+
 def read_states(path, code):
     """The four state outputs of one temperature, ordered as STATE_NAMES, and the largest distance of a latch
     from its rail as a share of VREG. Fails on a latch that did not resolve."""
@@ -91,14 +106,7 @@ def read_states(path, code):
             raise MeasureError(f"{path}:{number} repeats state {state}")
         if not 2.0 < regulated < 3.0:
             raise MeasureError(f"{path}: VREG is {regulated:.3f} V in state {state}")
-        for name, (true, complement), levels in zip(LATCHES, zip(latches[::2], latches[1::2]),
-                                                    expected_levels(state, code)):
-            for suffix, value, level in (("", true, levels[0]), ("b", complement, levels[1])):
-                share = abs(value - level * regulated) / regulated
-                if share > RAIL_SHARE:
-                    raise MeasureError(f"{path}: {name}{suffix} sits at {value:.3f} V in state {state} at code "
-                                       f"{code}, not at its rail, so its latch did not resolve")
-                furthest = max(furthest, share)
+        furthest = max(furthest, latch_share(path, latches, regulated, state, code, f"state {state} at code {code}"))
         found[state] = output
     if set(found) != set(STATE_NAMES):
         raise MeasureError(f"{path} holds the states {' '.join(sorted(found)) or 'none'}, not all four")
