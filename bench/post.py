@@ -5,13 +5,11 @@ from pathlib import Path
 
 from bench.flags import flagged_readings, flagged_samples
 from bench.offmode import enable
-from bench.measure import (DEGC_TOLERANCE, STATE_SECONDS, MeasureError, read_wrdata, sample, sample_times, settle_after,
+from bench.measure import (DEGC_TOLERANCE, STATE_SECONDS, MeasureError, read_wrdata, sample_times, settle_after,
                            settle_time)
 from trim import CODES as TRIM_CODES
 from trim import NOMINAL_CODE, SLOPE_V_PER_DEGC, reading_degc
 
-SUPPLY_LEVELS = (2.7, 3.0, 3.3, 3.6)
-STATES_PER_LEVEL = 5
 CHOP_EDGES = 4
 SETTLE_DEGC = 0.1
 NOISE_STEP_HZ = 1e3
@@ -33,24 +31,6 @@ def startup(time, positive, negative, sample_valid, avg_valid, degc):
     settled = settle_time(times, readings, DEGC_TOLERANCE * SLOPE_V_PER_DEGC)
     return {"settle_us": settled * 1e6, "final_mv": readings[-1] * 1e3,
             "final_error_degc": reading_degc(readings[-1]) - degc}
-
-
-def supply(time, positive, negative, regulated, sample_valid, avg_valid):
-    """line_mv and vreg_change_mv: spread over the supply levels of the reading flagged at the end of each
-    level and of VREG at its four samples, in mV."""
-    samples = flagged_samples(time, positive, negative, sample_valid, avg_valid)
-    readings = dict(flagged_readings(samples))
-    outputs, rails = [], []
-    for level in range(len(SUPPLY_LEVELS)):
-        end = (level + 1) * STATES_PER_LEVEL * STATE_SECONDS
-        held = [index for index, (at, _, _) in enumerate(samples) if end - STATE_SECONDS < at <= end]
-        if len(held) != 1 or samples[held[0]][0] not in readings:
-            raise MeasureError(f"no flagged reading at the end of the {SUPPLY_LEVELS[level]} V level")
-        last = held[0]
-        outputs.append(readings[samples[last][0]])
-        rails.append(sum(sample(time, regulated, at) for at, _, _ in samples[last - 3:last + 1]) / 4)
-    return {"line_mv": (max(outputs) - min(outputs)) * 1e3, "vreg_change_mv": (max(rails) - min(rails)) * 1e3,
-            **{f"out_{int(level * 10)}_mv": value * 1e3 for level, value in zip(SUPPLY_LEVELS, outputs)}}
 
 
 def chopsettle(time, positive, gate, regulated):
@@ -150,7 +130,7 @@ def noise(frequency, density):
             "reading_mdegc": math.sqrt(reading) / SLOPE_V_PER_DEGC * 1e3}
 
 
-BENCHES = {"startup": (startup, 4), "supply": (supply, 5), "chopsettle": (chopsettle, 3),
+BENCHES = {"startup": (startup, 4), "chopsettle": (chopsettle, 3),
            "noise": (noise, 1), "enable": (enable, 13)}
 
 

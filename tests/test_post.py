@@ -60,19 +60,6 @@ def test_startup_that_never_settles_fails():
         post.startup(time, positive, [0.0] * len(time), *sequencer_flags(time), 27.0)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_supply_spread_in_both_orders(sign):
-    def level(t):
-        return int(t / 25e-6) if t < 100e-6 else 3
-
-    time, positive = waveform(lambda t: 1.0 + sign * 1e-3 * level(t) + chop_offset(t))
-    _, regulated = waveform(lambda t: 2.4 + sign * 0.5e-3 * level(t))
-    figures = post.supply(time, positive, [0.5] * len(time), regulated, *sequencer_flags(time))
-    assert figures["line_mv"] == pytest.approx(3.0)
-    assert figures["vreg_change_mv"] == pytest.approx(1.5)
-    assert figures["out_27_mv"] == pytest.approx(500.0)
-
-
 def test_main_fails_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["startup"]) == 1
@@ -108,6 +95,7 @@ def test_startup_without_a_temperature_fails(tmp_path, monkeypatch, temperature)
 def test_main_refuses_unknown_bench():
     assert post.main(["sweep"]) == 2
     assert post.main(["mismatch"]) == 2
+    assert post.main(["supply"]) == 2
 
 
 def trim_log(step_mv=2.0, skip=None, big_step=None, circuit_step_mv=None, circuit_skip=None, offset_mv=0.0):
