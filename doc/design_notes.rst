@@ -935,6 +935,81 @@ CI over its bound of 10,000 CPU seconds
   operating point (a singular matrix at an rhigh internal node), and gmin stepped
   thirtyfold (9 % fewer iterations).
 
+Supply bench of 188 to 226 CPU s a corner
+  The supply bench ran the whole circuit for 100 us with the sequencer and the ADC load,
+  and read its figures from the ADC's capacitors. Both figures are DC quantities, so the
+  bench (``python3 -m bench.supply``) now takes them from operating points of the whole
+  circuit at code 32 and 37 C, each chop state at each supply level, with the supply fed
+  through 10 Ohm and 1 nH as before. The 16 points form one dc sweep, in which each point
+  starts from the one before. The supply climbs from 2.7 to 3.6 V with CHOP0 low, CHOP0
+  rises at 3.6 V and the supply falls back, once for each level of CHOP1. The 0.3 V steps
+  and the CHOP0 rise converge from the point before, so only the first point and the
+  change of CHOP1 start afresh, and ngspice began gmin stepping twice in each run. The
+  bench fails when a level shifter's output lies more than 5 % of VREG from its rail, or
+  when ngspice reports source stepping or a transient operating point. Every latch was
+  at its rail in every run.
+
+  Both forms were run one corner at a time with ``signoff sim -j 1 signoff/betrim.toml
+  supply --corner CORNER`` (extracted core), the transient on commit dde11e7 and the
+  operating points on commit 08d3ab4, on the shared machine on the same day. CPU seconds
+  are user and sys of the whole command.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - line_mv
+       - vreg_change_mv
+       - CPU s
+     * - tt
+       - 0.396384 to 0.396826
+       - 0.521650 to 0.521633
+       - 188.5 to 40.6
+     * - slow_cold
+       - 0.370791 to 0.372118
+       - 0.489088 to 0.489068
+       - 221.2 to 39.4
+     * - fast_hot
+       - 0.436841 to 0.436917
+       - 0.574352 to 0.574343
+       - 226.2 to 41.1
+
+  The readings at each level, transient to operating points, in mV:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - out_27_mv
+       - out_30_mv
+       - out_33_mv
+       - out_36_mv
+     * - tt
+       - 536.230 to 536.260
+       - 536.121 to 536.151
+       - 536.002 to 536.032
+       - 535.834 to 535.863
+     * - slow_cold
+       - 536.655 to 536.959
+       - 536.550 to 536.854
+       - 536.438 to 536.741
+       - 536.284 to 536.586
+     * - fast_hot
+       - 535.671 to 535.666
+       - 535.554 to 535.550
+       - 535.423 to 535.419
+       - 535.234 to 535.229
+
+  line_mv agrees within 1.3 uV and vreg_change_mv within 0.02 uV at every corner. The
+  readings rise by 0.03 mV at tt and 0.30 mV at slow_cold, the same at every level. The
+  slow_cold transient was rerun by hand with VOUTP and VOUTN written too. The output is
+  emptied at each chop edge and recharges the 2 pF capacitor with a time constant of
+  about 0.63 us, so it still rises 1.2 mV over the last microsecond of a state, and the
+  sample falls 0.30 mV short of the operating point at every level. The shortfall is
+  common to the four levels, so line_mv does not see it, and out_27_mv to out_36_mv are
+  now the settled output. CI runs the bench at three corners, so it now takes about 121
+  CPU s in place of 636.
+
 Changes to the plan
 -------------------
 
