@@ -7,18 +7,19 @@
 .option klu
 
 * READOUT
-* The supplies are up and EN is low. The readout first sees EN at 3 us, holds the wake for 64 periods,
-* and runs the conversion asked for with EN, so SDRST falls at 71 us and done comes at 136 us.
+* The supplies ramp up in 2 us with EN low, because the powered but unbiased macro has no operating point
+* that ngspice finds. The readout first sees EN at 5 us, holds the wake for 64 periods, and runs the
+* conversion asked for with EN, so SDRST falls at 73 us and done comes at 138 us.
 .param readout_mode=1 readout_mode_change=1 readout_osr=0 readout_settle=4
-.param readout_en_rise=2.2u readout_en_fall=1 readout_start=2.2u
+.param readout_en_rise=4.2u readout_en_fall=1 readout_start=4.2u
 
 * SUPPLY AND REFERENCE
-Vsup vdd_src 0 {vdd}
+Vsup vdd_src 0 PWL(0 0 2u {vdd})
 Rvdd vdd_src vdd_pkg 10
 Lvdd vdd_pkg vdd 1n
-Vref vref_src 0 1.2
+Vref vref_src 0 PWL(0 0 2u 1.2)
 Rvref vref_src vref 10k
-Vdvdd dvdd_src 0 {dvdd}
+Vdvdd dvdd_src 0 PWL(0 0 2u {dvdd})
 Rdvdd dvdd_src dvdd 100
 
 * LOGIC PINS
@@ -49,15 +50,15 @@ Xdut vdd 0 dvdd vref en chop0 chop1 trim0 trim1 trim2 trim3 trim4 trim5 voutp vo
 * ADC SAMPLING CAPACITORS
 .include adc_load.spice
 
-.tran 50n 137u
+.tran 50n 139u
 .control
 set num_threads=1
-save sdrst sdclk chop0 chop1 readout_done readout_count16 readout_count15 readout_count14 readout_count13 readout_count12 readout_count11 readout_count10 readout_count9 readout_count8 readout_count7 readout_count6 readout_count5 readout_count4 readout_count3 readout_count2 readout_count1 readout_count0 @n.xdut.xsensor.xmod.xmin.nsg13_hv_nmos[ids] @n.xdut.xsensor.xbleed.xmn29.nsg13_hv_nmos[ids] i(Vsup) xdut.vreg xdut.vo xdut.xsensor.xmod.out
+save sdrst sdclk chop0 chop1 readout_done readout_count16 readout_count15 readout_count14 readout_count13 readout_count12 readout_count11 readout_count10 readout_count9 readout_count8 readout_count7 readout_count6 readout_count5 readout_count4 readout_count3 readout_count2 readout_count1 readout_count0 @n.xdut.xsensor.xmod.xmn.nsg13_hv_nmos[ids] @n.xdut.xsensor.xbleed.xmn29.nsg13_hv_nmos[ids] i(Vsup) xdut.vreg xdut.xsensor.vo xdut.xsensor.xmod.out
 run
-let inet = @n.xdut.xsensor.xmod.xmin.nsg13_hv_nmos[ids]
+let inet = @n.xdut.xsensor.xmod.xmn.nsg13_hv_nmos[ids]
 let iref = @n.xdut.xsensor.xbleed.xmn29.nsg13_hv_nmos[ids]
 wrdata digital.dat v(sdrst) v(sdclk) v(chop0) v(chop1) v(readout_done) v(readout_count16) v(readout_count15) v(readout_count14) v(readout_count13) v(readout_count12) v(readout_count11) v(readout_count10) v(readout_count9) v(readout_count8) v(readout_count7) v(readout_count6) v(readout_count5) v(readout_count4) v(readout_count3) v(readout_count2) v(readout_count1) v(readout_count0) inet iref
 let idd = -i(Vsup)
-wrdata digital_nodes.dat idd v(xdut.vreg) v(xdut.vo) v(xdut.xsensor.xmod.out)
+wrdata digital_nodes.dat idd v(xdut.vreg) v(xdut.xsensor.vo) v(xdut.xsensor.xmod.out)
 .endc
 .end

@@ -8,7 +8,8 @@ the plan and the specification, during the first cut, added cases A to D. A revi
 of the plan for the drawn core, the model and the logic added cases 9 to 15, of
 which 12 and 15 came with the model. A review of the changed plan for the model, the
 trim procedure and the sequencer added cases E to K, and the readings of the
-signed-off macro and of part two of the plan added cases 16 to 30. Each table keeps
+signed-off macro and of part two of the plan added cases 16 to 30, and the review of
+the digital mode cases 31 to 47. Each table keeps
 the failing case, its severity, the fix, and the run that now covers it. Bench names
 are those of ``signoff/betrim.toml`` and ``signoff/ptat_core.toml``, and a run at
 "every corner" means tt, slow_cold and fast_hot.
@@ -311,8 +312,7 @@ off mode, a digital mode with an on-chip first-order sigma-delta converter, and
 every block drawn) by another, given the specification, the plan and the built
 design. Before the work was set out in steps a third reviewer read the steps
 against the netlists and the design notes. None of them ran a simulation. Cases
-16 to 30 came from these readings. A case that a later step covers is marked
-"not built yet" and stands in ``signoff/pending``.
+16 to 30 came from these readings.
 
 .. list-table::
    :header-rows: 1
@@ -366,14 +366,15 @@ against the netlists and the design notes. None of them ran a simulation. Cases
        8.6 pC a count, so a conversion started after a few reset periods is off.
      - high
      - The readout waits a wake count of at least 64 us in the digital mode.
-     - not built yet
+     - digital (the conversion starts 68 us after EN rises); readout bench (the wake
+       after EN and after each change into the digital mode)
    * - 22
      - The integrator amplifier's output carries the whole of Inet - BS x Iref, up to
        9.5 uA at fast_hot, which a class-A output of 2 to 4 uA cannot.
      - high
      - A class-AB output or at least 12 uA of class A, with VOUTP's excursion held by
        a row.
-     - not built yet
+     - modulator (voutp_swing, int_min_v, int_max_v) at both ends of the input range
    * - 23
      - The level shifters' latch keeps its state when DVDD falls, so a chip that gates
        DVDD with EN high would leave the macro on at 52 to 62 uA.
@@ -391,13 +392,13 @@ against the netlists and the design notes. None of them ran a simulation. Cases
        figures are operating points, and each bench is as short as its figure
        allows. The digital mode's test setting of Nc = 64 comes with that mode.
      - CI's CPU time, 9,197 s on a clean clone of commit add3fef (Design notes,
-       "CI time"); the digital part not built yet
+       "CI time"); the digital benches' CPU time in the design notes, "CI time"
    * - 25
      - A chop state stepped every Nc/4 leaves the chopped devices' flicker noise in a
        long conversion.
      - medium
      - A fixed chop interval with Nc a whole number of chop cycles.
-     - not built yet
+     - readout bench (the chop interval at Nc = 64 and at 2^10 and above)
    * - 26
      - The skewed-resistor crossing had been set at 2.7 V, where the unmended
        regulator passes.
@@ -420,13 +421,14 @@ against the netlists and the design notes. None of them ran a simulation. Cases
      - high
      - Iref gets its own unit copy of the fold, ahead of the DAC. The fold is
        already built of one repeated unit.
-     - not built yet
+     - iref (iref_code, iref_ratio, iref_flat) at every corner; digital
+       (reading_error_c)
    * - 29
      - A wake count in the analog mode would put the first four-state reading past
        50 us.
      - high
      - The sequencer steps from EN rising in the analog mode.
-     - enable (wake) at -20 and 85 C at every corner; the readout is not built yet
+     - enable (wake) at -20 and 85 C at every corner; through the readout; readout bench (no wake in the analog mode)
    * - 30
      - The drawable-device repair sat in the drawing step, after the trim and mismatch
        benches were to be rebuilt on the long devices.
@@ -434,3 +436,141 @@ against the netlists and the design notes. None of them ran a simulation. Cases
      - The bleed was stacked first, and the trim and mismatch benches were rebuilt on
        it.
      - trim and mismatch on the stacked bleed
+
+Digital mode
+------------
+
+Before the modulator was designed, one more reviewer who had no part in the plan
+was given the specification and the changed plan and worked the digital mode by
+hand, with the kit's model cards for rhigh and cap_cmim. No simulation was run. We
+took in the fixes below, except where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The new benches add 1,950 to 2,900 CPU seconds to the 9,200 of part one, and
+       the digital bench alone needs 134 us a corner from EN low, about 308 CPU
+       seconds.
+     - high
+     - Each new bench was timed at tt before it went into CI. The modulator runs a
+       short form in CI, the digital supply current runs one conversion with the
+       pins driven directly and no wake, and the supply bench became operating
+       points. The readout's clock stays at 1 MHz, so the digital bench keeps its
+       134 us.
+     - CI's CPU time and each bench's (Design notes, "CI time")
+   * - 32
+     - In the digital mode VOUTP is the summing node, and an ADC emptying its 2 pF on
+       the pin takes 2 pC (0.23 count) at each sample.
+     - high
+     - A switch between the internal node and the pin, open in the digital mode with
+       the pin held at VSS, and sample_valid and avg_valid held low in the digital
+       mode.
+     - digital (the ADC load stays on the pins); readout bench (flags in the digital
+       mode)
+   * - 33
+     - With the comparator's threshold at the 1.0 V virtual ground, one state of
+       9.5 uA at fast_hot takes the integrator's output down 0.70 V in a period, to
+       0.30 V.
+     - medium
+     - The threshold sits near 1.3 V, Cint is 15 pF, and the output's extremes are
+       printed.
+     - modulator (int_min_v, int_max_v, voutp_swing)
+   * - 34
+     - An NMOS input pair at a 1.0 V common mode leaves no room for its tail at
+       slow_cold.
+     - medium
+     - The integrator amplifier has a PMOS input pair and the comparator an NMOS
+       input.
+     - modulator at slow_cold
+   * - 35
+     - The dump node had no source of its own, and 7.5 to 11.4 uA from a divider tap
+       would collapse it.
+     - medium
+     - The dump node is held at the virtual ground by its own small loop.
+     - modulator (count_error at both ends of the input range)
+   * - 36
+     - SDCLK through the latching level shifter can take 200 ns at slow_cold, and a
+       steering pair driven by the comparator gives pulses that depend on the
+       input.
+     - medium
+     - The steering pair is driven from a latch retimed on the clock, and the readout
+       reads BS a whole period after the edge that made it.
+     - modulator at slow_cold; readout bench (BS 40 and 700 ns late)
+   * - 37
+     - The modulator bench has no core and so no chop edge, and the charge of an edge
+       was not measured.
+     - medium
+     - The digital bench prints the charge of each chop edge in counts.
+     - digital (chop_charge_counts)
+   * - 38
+     - Within one count at Nc = 64 is 3.65 C, so an Iref error of 2.5 % passes
+       count_error there.
+     - medium
+     - Iref's ratio has rows of its own, and the reading has a row against the run's
+       temperature.
+     - iref (iref_ratio); digital (reading_error_c)
+   * - 39
+     - A CI form of 256 periods with a 256-period chop interval would hold one chop
+       state.
+     - medium
+     - The readout accepts only Nc = 64 (16 periods a state) and 2^10 to 2^16
+       (256 a state). The modulator's short form has no core and no chop.
+     - readout bench
+   * - 40
+     - The digital bench runs only at 37 C at every corner, so the ends of the
+       temperature range never run with the core in the digital mode.
+     - medium
+     - Not taken: the digital bench reads at the trim temperature, as its row asks.
+       The modulator bench covers the single-state inputs of -20 to 85 C at 3 sigma
+       (2.0 to 6.2 uA).
+     - modulator; the ends on the whole circuit are left to the modulator's corner
+       step
+   * - 41
+     - What the readout does with start while busy, EN or MODE changing
+       mid-conversion, and osr out of range was not defined.
+     - medium
+     - An EN or MODE change aborts, start while busy is ignored, done is one cycle,
+       and osr codes outside the table are refused.
+     - readout bench and the reset test
+   * - 42
+     - A change back to the analog mode would average one stale state, about 14.5 C
+       high.
+     - medium
+     - The sequencer restarts on every change into the analog mode.
+     - readout bench
+   * - 43
+     - A wake of 64 periods lasts only 32 us at 2 MHz.
+     - low
+     - The readout's clock is 1 MHz and the wake is 64 periods of it, 64 us.
+     - readout bench
+   * - 44
+     - A latch that keeps the last decision of the reset makes the first period steer
+       Iref while the count starts one bit later.
+     - low
+     - BS is cleared while SDRST is high, and exactly Nc decisions are counted.
+     - readout bench; modulator
+   * - 45
+     - The digital-mode supply budget left out the Iref reference, the virtual-ground
+       divider and the dump node's holder.
+     - low
+     - A class-AB output, and the budget listed in the design notes.
+     - idd_digital at tt
+   * - 46
+     - A minimum VOUTN switch at the VREG end would lower VOUTN by 3.4 mV across the
+       range.
+     - low
+     - An 80 um PMOS lowers VOUTN by 0.03 to 0.05 mV from -20 to 85 C at every
+       corner.
+     - sweep (error); the output stage's block deck (Design notes, "Output stage")
+   * - 47
+     - The Rout switch, off in the digital mode, leaks from the summing node.
+     - low
+     - 0.29 nA at fast_hot and 85 C through the 200 um switch, 0.009 C.
+     - the output stage's block deck (Design notes, "Output stage"), outside CI

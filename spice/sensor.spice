@@ -20,7 +20,8 @@ XCORE VREG VSS C0 C0B C1 C1B S1 S1B VBP VBP VBPC VBNC VO IBL ptat_core
 XBIAS VREG VSS VBP VBPC VBNC core_bias
 
 * BLEED
-* The bleed loop closes here, at its port pair. IREF stays open until the modulator joins it.
+* The bleed loop closes here, at its port pair. IREF, SDCLK, SDRST and BS stay open until the modulator
+* joins them.
 XBLEED VREG VSS IBL T0 T0B T1 T1B T2 T2B T3 T3B T4 T4B T5 T5B VO R0TOP R0TOP IREF bleed
 
 * OUTPUT

@@ -30,7 +30,21 @@ off-current record, extracted core, below and in the datasheet).
                                            1/5 diode,    floating       |       |         VOUTN divider, pull-downs)
                                            Wilson,       cascode mirror,+-Iptat-> bleed (OTA, R0, fold,
                                            start-up)     chop switches)           trim DAC) sinks Ibleed
-    DVDD, CHOP[1:0], TRIM[5:0] --> 8 x level_shifter (DVDD to VREG, true and complement)
+    DVDD, CHOP[1:0], TRIM[5:0], MODE --> 9 x level_shifter (DVDD to VREG, true and complement)
+    SDCLK, SDRST --> 2 x clock_shifter (no latch, matched edges)
+    digital mode: Rout and VOUTN's divider switched out, VOUTP pin held at VSS, and the sensor's current into
+    modulator (input switch, integrator with 15 pF Cint, class-AB amplifier, comparator, latch) --> BS
+                  ^ Iref, an NMOS sink in the bleed copied from the fold ahead of the trim DAC
+
+The digital mode (MODE = 1) turns the same sensor current, Inet = 2 Iptat - Ibleed,
+into a count. Rout is switched out, the sensor's output node becomes the virtual
+ground of a first-order current-mode integrator, and each SDCLK period the
+integrator takes Inet, less Iref when the last decision BS was 1. After SDRST and Nc
+periods the count of ones is Nc x Inet / Iref within one count, and the nominal
+transfer is T = 240 °C x D / Nc - 95 °C. The readout logic (rtl/readout.sv, see
+[Readout logic](doc/readout.rst)) holds a wake of 64 µs after EN rises or the mode
+changes, steps the chop state every 256 periods (16 at the test setting Nc = 64) and
+counts BS.
 
 ## Pins
 
@@ -45,6 +59,10 @@ off-current record, extracted core, below and in the datasheet).
 | TRIM[5:0] | input | DVDD logic | offset trim, 32 nominal, 0.25 °C a step, a higher code lowers the output |
 | VOUTP | output | 0.6 to 1.45 V | sensor output into the ADC's 2 pF sampling capacitor |
 | VOUTN | output | 0.52 V | 0.2151 of VREG for the ADC's negative input |
+| MODE | input | DVDD logic | 1 selects the digital mode |
+| SDCLK | input | DVDD logic | modulator clock, 1 MHz from the readout |
+| SDRST | input | DVDD logic | holds the integrator in reset, high between conversions |
+| BS | output | DVDD logic | the modulator's decision, latched on the SDCLK edge |
 
 The sequencer (rtl/sequencer.sv) steps the chop states and flags the ADC's samples.
 The ADC empties its sampling capacitors and connects them at each chop edge, and
