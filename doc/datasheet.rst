@@ -409,6 +409,76 @@ core's shorted dummies still in the simulated netlist).
 
 .. image:: plots/off_current.png
 
+Digital mode
+------------
+
+With MODE at 1 the macro gives its reading as a count. Rout and the VOUTN divider are
+switched out, the VOUTP pin is parted from the sensor's output node and held at VSS,
+and that node becomes the virtual ground (about 1.0 V) of a first-order current-mode
+integrator. Each SDCLK period the integrator takes Inet = 2 Iptat - Ibleed, less Iref
+when the last decision BS was 1. After SDRST and Nc periods the count of ones is
+
+.. code-block:: text
+
+   D = Nc x Inet / Iref (within one count)
+   T = 240 °C x D / Nc - 95 °C (nominal transfer)
+
+Iref is an NMOS sink in the bleed, copied from four units of the fold into its own
+cascoded diode ahead of the trim DAC, so it does not move with the code. Its design
+ratio to Ibleed at code 32 is 962/657, and Iref x Rout is 1.919 V (a span of
+239.9 °C against the nominal 240 °C). The iref bench finds Iref within 0.023 % of that
+ratio, its change from code 0 to 63 below 1e-6 %, and its change from 0.8 to 1.2 V on
+IREF within 0.007 % at every corner.
+
+The readout logic (rtl/readout.sv, see the readout's own note in doc/readout.rst) runs
+a conversion. Cycles are of its 1 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - event
+     - timing
+   * - EN rises with MODE at 1, or MODE rises
+     - a wake of 64 cycles with SDRST high and the chop state at 00
+   * - start accepted
+     - busy rises, SDRST falls 4 cycles later (68 cycles after the wake began)
+   * - conversion
+     - Nc SDCLK periods, the chop state stepped every 256 periods (16 at Nc = 64)
+   * - end
+     - count holds D, done is high for one cycle, busy falls and SDRST rises
+
+Nc is 64 (the test setting) or 2^10 to 2^16. At Nc = 2^14 a conversion takes
+16.4 ms and one count is 0.0146 °C. Each mode keeps its own trim code, and the trim
+procedure takes a count as it takes a voltage (see "Trim procedure").
+
+The modulator is not yet joined to the macro, so none of the digital mode's figures
+comes from CI. First runs at tt with a first draft of the modulator joined (schematic
+blocks, extracted core, commit 9fb2259 with that draft added, outside CI) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - figure
+     - tt
+     - limit of its row
+   * - count of a conversion at Nc = 64 from EN low, 37 °C, code 32
+     - 35 (35.098 expected)
+     - within 1 count
+   * - reading by the nominal transfer, less the run's temperature
+     - -0.75 °C
+     - ±8 °C
+   * - charge of the worst chop edge
+     - 0.006 count
+     -
+   * - VDD current over a conversion, 3.0 V, 27 °C
+     - 72.2 µA
+     - 80 µA
+
+The modulator bench, with its counts against input current, and the other corners
+follow with the modulator.
+
 Records on the model
 --------------------
 

@@ -1010,6 +1010,22 @@ Supply bench of 188 to 226 CPU s a corner
   now the settled output. CI runs the bench at three corners, so it now takes about 121
   CPU s in place of 636.
 
+Digital mode at 13 CPU s a simulated microsecond
+  The plan took the whole circuit at about 2.3 CPU s a simulated microsecond in the
+  digital mode. A first run at tt with a first modulator joined to the macro took 890
+  CPU s for the 68.5 us of bench/idd_digital.sp (72.2 uA, under the 80 uA of its row),
+  about 13 CPU s a microsecond. The digital bench from EN low (139 us, of which 68 us
+  are the wake with the integrator in reset) took 1,069 CPU s at tt, so three corners
+  would take about a third of CI's bound. That run met both of its rows at tt: count 35
+  against 35.098 expected from Inet = 4.5515 uA and Iref = 8.2994 uA (count_error
+  -0.098), a reading 0.75 C low by the nominal transfer, and 0.006 count from the
+  worst chop edge (schematic blocks, extracted core). With an earlier draft of the modulator the first 10 us of the digital
+  bench, the integrator still in reset, took 40 s of transient with about 150 time
+  points a microsecond and one point in five rejected, so the time step is set inside
+  the modulator even before it is clocked. We left the modulator
+  out of the macro and the two benches out of CI until both the modulator and its cost
+  are settled (``signoff/pending``).
+
 Changes to the plan
 -------------------
 

@@ -366,15 +366,15 @@ against the netlists and the design notes. None of them ran a simulation. Cases
        8.6 pC a count, so a conversion started after a few reset periods is off.
      - high
      - The readout waits a wake count of at least 64 us in the digital mode.
-     - digital (the conversion starts 68 us after EN rises); readout bench (the wake
-       after EN and after each change into the digital mode)
+     - readout bench (the wake after EN and after each change into the digital mode);
+       the digital bench is written and not yet in CI
    * - 22
      - The integrator amplifier's output carries the whole of Inet - BS x Iref, up to
        9.5 uA at fast_hot, which a class-A output of 2 to 4 uA cannot.
      - high
      - A class-AB output or at least 12 uA of class A, with VOUTP's excursion held by
        a row.
-     - modulator (voutp_swing, int_min_v, int_max_v) at both ends of the input range
+     - the modulator bench, not built yet
    * - 23
      - The level shifters' latch keeps its state when DVDD falls, so a chip that gates
        DVDD with EN high would leave the macro on at 52 to 62 uA.
@@ -421,8 +421,8 @@ against the netlists and the design notes. None of them ran a simulation. Cases
      - high
      - Iref gets its own unit copy of the fold, ahead of the DAC. The fold is
        already built of one repeated unit.
-     - iref (iref_code, iref_ratio, iref_flat) at every corner; digital
-       (reading_error_c)
+     - iref (iref_code, iref_ratio, iref_flat) at every corner; the digital bench's
+       reading_error_c once it is in CI
    * - 29
      - A wake count in the analog mode would put the first four-state reading past
        50 us.
@@ -443,7 +443,9 @@ Digital mode
 Before the modulator was designed, one more reviewer who had no part in the plan
 was given the specification and the changed plan and worked the digital mode by
 hand, with the kit's model cards for rhigh and cap_cmim. No simulation was run. We
-took in the fixes below, except where the table says otherwise.
+took the fixes below into the plan, except where the table says otherwise. Where the
+modulator is named, the fix is part of its design, which is not joined to the macro
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -459,12 +461,13 @@ took in the fixes below, except where the table says otherwise.
        the digital bench alone needs 134 us a corner from EN low, about 308 CPU
        seconds.
      - high
-     - Each new bench was timed at tt before it went into CI. The modulator runs a
-       short form in CI, the digital supply current runs one conversion with the
-       pins driven directly and no wake, and the supply bench became operating
-       points. The readout's clock stays at 1 MHz, so the digital bench keeps its
-       134 us.
-     - CI's CPU time and each bench's (Design notes, "CI time")
+     - Each new bench is timed at tt before it goes into CI. The supply bench became
+       operating points, and the digital supply current runs one conversion with
+       the pins driven directly and no wake. A first whole-circuit run in the
+       digital mode cost about 13 CPU seconds a simulated microsecond, so the
+       digital benches are not in CI yet.
+     - CI's CPU time and each bench's (Design notes, "CI time");
+       ``signoff/pending`` (digital_rows)
    * - 32
      - In the digital mode VOUTP is the summing node, and an ADC emptying its 2 pF on
        the pin takes 2 pC (0.23 count) at each sample.
@@ -472,8 +475,8 @@ took in the fixes below, except where the table says otherwise.
      - A switch between the internal node and the pin, open in the digital mode with
        the pin held at VSS, and sample_valid and avg_valid held low in the digital
        mode.
-     - digital (the ADC load stays on the pins); readout bench (flags in the digital
-       mode)
+     - readout bench (flags in the digital mode); the output stage's block deck
+       (Design notes, "Output stage")
    * - 33
      - With the comparator's threshold at the 1.0 V virtual ground, one state of
        9.5 uA at fast_hot takes the integrator's output down 0.70 V in a period, to
@@ -481,20 +484,20 @@ took in the fixes below, except where the table says otherwise.
      - medium
      - The threshold sits near 1.3 V, Cint is 15 pF, and the output's extremes are
        printed.
-     - modulator (int_min_v, int_max_v, voutp_swing)
+     - the modulator bench, not built yet
    * - 34
      - An NMOS input pair at a 1.0 V common mode leaves no room for its tail at
        slow_cold.
      - medium
      - The integrator amplifier has a PMOS input pair and the comparator an NMOS
        input.
-     - modulator at slow_cold
+     - the modulator bench, not built yet
    * - 35
      - The dump node had no source of its own, and 7.5 to 11.4 uA from a divider tap
        would collapse it.
      - medium
      - The dump node is held at the virtual ground by its own small loop.
-     - modulator (count_error at both ends of the input range)
+     - the modulator bench, not built yet
    * - 36
      - SDCLK through the latching level shifter can take 200 ns at slow_cold, and a
        steering pair driven by the comparator gives pulses that depend on the
@@ -502,20 +505,21 @@ took in the fixes below, except where the table says otherwise.
      - medium
      - The steering pair is driven from a latch retimed on the clock, and the readout
        reads BS a whole period after the edge that made it.
-     - modulator at slow_cold; readout bench (BS 40 and 700 ns late)
+     - readout bench (BS 40 and 700 ns late); the modulator bench, not built yet
    * - 37
      - The modulator bench has no core and so no chop edge, and the charge of an edge
        was not measured.
      - medium
      - The digital bench prints the charge of each chop edge in counts.
-     - digital (chop_charge_counts)
+     - the digital bench's chop_charge_counts (bench/digital.py and its tests),
+       not yet in CI
    * - 38
      - Within one count at Nc = 64 is 3.65 C, so an Iref error of 2.5 % passes
        count_error there.
      - medium
      - Iref's ratio has rows of its own, and the reading has a row against the run's
        temperature.
-     - iref (iref_ratio); digital (reading_error_c)
+     - iref (iref_ratio); the digital bench's reading_error_c, not yet in CI
    * - 39
      - A CI form of 256 periods with a 256-period chop interval would hold one chop
        state.
@@ -528,8 +532,8 @@ took in the fixes below, except where the table says otherwise.
        temperature range never run with the core in the digital mode.
      - medium
      - Not taken: the digital bench reads at the trim temperature, as its row asks.
-       The modulator bench covers the single-state inputs of -20 to 85 C at 3 sigma
-       (2.0 to 6.2 uA).
+       The modulator bench is to cover the single-state inputs of -20 to 85 C at
+       3 sigma (2.0 to 6.2 uA).
      - modulator; the ends on the whole circuit are left to the modulator's corner
        step
    * - 41
@@ -555,13 +559,14 @@ took in the fixes below, except where the table says otherwise.
        Iref while the count starts one bit later.
      - low
      - BS is cleared while SDRST is high, and exactly Nc decisions are counted.
-     - readout bench; modulator
+     - readout bench; the modulator bench, not built yet
    * - 45
      - The digital-mode supply budget left out the Iref reference, the virtual-ground
        divider and the dump node's holder.
      - low
-     - A class-AB output, and the budget listed in the design notes.
-     - idd_digital at tt
+     - A class-AB output, with its branches budgeted in the modulator's design.
+     - idd_digital at tt, not yet in CI (72.2 uA in a first run with a first
+       modulator)
    * - 46
      - A minimum VOUTN switch at the VREG end would lower VOUTN by 3.4 mV across the
        range.

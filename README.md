@@ -44,7 +44,8 @@ periods the count of ones is Nc x Inet / Iref within one count, and the nominal
 transfer is T = 240 °C x D / Nc - 95 °C. The readout logic (rtl/readout.sv, see
 [Readout logic](doc/readout.rst)) holds a wake of 64 µs after EN rises or the mode
 changes, steps the chop state every 256 periods (16 at the test setting Nc = 64) and
-counts BS.
+counts BS. The modulator is not yet joined to the macro (see `signoff/pending`), so
+the digital mode is not in CI; its first runs at tt are in the datasheet.
 
 ## Pins
 
