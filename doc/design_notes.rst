@@ -1026,6 +1026,16 @@ Digital mode at 13 CPU s a simulated microsecond
   out of the macro and the two benches out of CI until both the modulator and its cost
   are settled (``signoff/pending``).
 
+CI at 10,045 CPU s with the readout, Iref and the mode switches
+  ``.ci/run`` on a clean clone of commit 9fb2259 with an empty HOME passed (SIGNOFF
+  PASS for both configurations, spec 42 of 42 and faults 5 of 5 for betrim) in 2,020 s
+  and 9,967 s user with 78 s sys, 10,045 CPU s, 45 s over the bound. One simulation of
+  another worker ran beside it for most of the run. Against the run of add3fef (9,197)
+  the supply bench saved about 515 s, and the flow of readout and sequencer (about 73 s
+  more), the iref bench, the readout bench and its fault, the mode shifter in every
+  whole-circuit run and the shared machine took it back. The bound is still listed in
+  ``signoff/pending`` (ci_time).
+
 Changes to the plan
 -------------------
 

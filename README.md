@@ -77,12 +77,16 @@ long for CI.
 
 The PTAT core (ptat_core) is drawn, and every transistor figure below simulates its
 extracted netlist (capacitance only) with the other blocks as schematic. Every
-figure comes from the `signoff run` of both configurations that `make test` made
-when `.ci/run` ran on a clean clone of commit add3fef with an empty HOME, and the
-datasheet's table (doc/results_table.rst, generated from that run's values by
-`make results-table`) gives every row at every corner with its margin. Both
-configurations end in SIGNOFF PASS on that run, which took 9,197 CPU seconds (user
-and sys) and 1,475 s on eight cores. CI runs the sweep at seven temperatures from
+figure in the tables below comes from the `signoff run` of both configurations that
+`make test` made when `.ci/run` ran on a clean clone of commit add3fef with an empty
+HOME. Both configurations end in SIGNOFF PASS on that run, which took 9,197 CPU
+seconds (user and sys) and 1,475 s on eight cores. CI on commit 9fb2259, which adds
+the readout, Iref, the mode switches and the supply bench as operating points, also
+ended in SIGNOFF PASS for both configurations, in 10,045 CPU seconds, 45 s over CI's
+bound (listed in `signoff/pending`). The datasheet's table (doc/results_table.rst,
+generated from that later run's values by `make results-table`) gives every row at
+every corner with its margin; it reads a regulator margin of 96.9 / 100.7 / 92.1°
+and a supply current of 53.0 µA, with the mode shifter and the Iref reference. CI runs the sweep at seven temperatures from
 -20 to 85 °C; the record of all 13 (`make sweep-full`) is in the datasheet.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
