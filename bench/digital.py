@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from bench.measure import MeasureError, read_wrdata, worst
+from bench.post import run_temperature
 from trim import count_degc
 
 CLOCK_SECONDS = 1e-6
@@ -128,10 +129,7 @@ def digital(time, traces, degc, dvdd=1.2):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        try:
-            degc = float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError):
-            raise MeasureError(f"SIGNOFF_TEMP is {os.environ.get('SIGNOFF_TEMP')!r}, not a temperature") from None
+        degc, = run_temperature("digital")
         time, traces = read_wrdata(folder / "digital.dat", TRACES)
         figures = digital(time, traces, degc)
     except MeasureError as error:

@@ -136,7 +136,7 @@ BENCHES = {"startup": (startup, 4), "chopsettle": (chopsettle, 3),
 
 def run_temperature(bench):
     """The run's temperature for the benches that need it, from signoff's environment."""
-    if bench not in ("startup", "enable"):
+    if bench not in ("startup", "enable", "digital"):
         return ()
     try:
         return (float(os.environ["SIGNOFF_TEMP"]),)
