@@ -322,9 +322,11 @@ sample_valid stays high, so an ADC must read it at the clock edge rather than fr
 its falling edge. The flags come from the state counter through gates, so they are
 meant to be read synchronously with clk.
 
-The kit's stock OpenROAD flow places and routes the sequencer on sg13g2_stdcell with
-no routing violation, and closes it at 20 ns with 10.04 ns of setup slack and
-0.19 ns of hold slack over the slow and fast corners with a 5 % derate (flow bench).
+The kit's stock OpenROAD flow places and routes the readout with the sequencer inside
+on sg13g2_stdcell with no routing violation, and closes it at 20 ns with 4.64 ns of
+setup slack and 0.18 ns of hold slack over the slow and fast corners with a 5 % derate
+(flow bench, CI run of commit 9fb2259). The sequencer alone had 10.04 and 0.19 ns
+(CI run of commit add3fef).
 The self-checking bench runs it through d_cosim in ngspice around the model, with
 the ADC's capacitors, and finds each flagged reading within 0.06 mV of the model's
 own four-state mean (seq bench, nine readings). A reset test in Icarus finds no
