@@ -1,10 +1,7 @@
 import math
-import os
-import sys
-from pathlib import Path
 
-from bench.measure import MeasureError, read_wrdata, worst
-from bench.post import run_temperature
+from bench.measure import MeasureError, sample, worst
+from bench.seq import edges
 from trim import count_degc
 
 CLOCK_SECONDS = 1e-6
@@ -21,34 +18,18 @@ TRACES = 5 + COUNT_BITS + 2
 
 
 def crossings(time, values, threshold, rising):
-    """Times at which values cross threshold in one direction, by linear interpolation."""
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1] - threshold, values[index] - threshold
-        if (before < 0 <= after) if rising else (before >= 0 > after):
-            share = -before / (after - before)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
-    return found
+    """Times at which values cross threshold in one direction."""
+    return [at for at, up in edges(time, values, threshold) if up == rising]
 
 
 def integral(time, values, start, end):
     """Trapezoidal integral of values from start to end, with the ends interpolated."""
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError(f"no waveform from {start * 1e6:.3f} to {end * 1e6:.3f} us")
-    points = [(start, _at(time, values, start))]
+    points = [(start, sample(time, values, start))]
     points += [(at, value) for at, value in zip(time, values) if start < at < end]
-    points.append((end, _at(time, values, end)))
+    points.append((end, sample(time, values, end)))
     return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
-
-
-def _at(time, values, at):
-    for index in range(1, len(time)):
-        if time[index] >= at:
-            if time[index] == time[index - 1]:
-                return values[index]
-            share = (at - time[index - 1]) / (time[index] - time[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
 
 
 def conversion_window(time, sdrst, sdclk, threshold, periods=PERIODS):
@@ -125,20 +106,3 @@ def digital(time, traces, degc, dvdd=1.2):
             "inet_ua": inet * 1e6,
             "iref_ua": iref * 1e6}
 
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        degc, = run_temperature("digital")
-        time, traces = read_wrdata(folder / "digital.dat", TRACES)
-        figures = digital(time, traces, degc)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

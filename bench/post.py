@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from bench.digital import TRACES as DIGITAL_TRACES
+from bench.digital import digital
 from bench.flags import flagged_readings, flagged_samples
 from bench.offmode import enable
 from bench.measure import (DEGC_TOLERANCE, STATE_SECONDS, MeasureError, read_wrdata, sample_times, settle_after,
@@ -130,8 +132,13 @@ def noise(frequency, density):
             "reading_mdegc": math.sqrt(reading) / SLOPE_V_PER_DEGC * 1e3}
 
 
+def digital_conversion(time, *values):
+    """The digital bench's figures, from its traces and the run's temperature after them."""
+    return digital(time, values[:-1], values[-1])
+
+
 BENCHES = {"startup": (startup, 4), "chopsettle": (chopsettle, 3),
-           "noise": (noise, 1), "enable": (enable, 13)}
+           "noise": (noise, 1), "enable": (enable, 13), "digital": (digital_conversion, DIGITAL_TRACES)}
 
 
 def run_temperature(bench):

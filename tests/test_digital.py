@@ -1,7 +1,8 @@
 import pytest
 
-from bench.digital import COUNT_BITS, TRACES, conversion_window, digital, main
+from bench.digital import COUNT_BITS, TRACES, conversion_window, digital
 from bench.measure import MeasureError
+from bench.post import main
 
 US = 1e-6
 STEP = 0.05 * US
@@ -92,7 +93,7 @@ def test_missing_trace_fails():
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "37")
-    assert main() == 1
+    assert main(["digital"]) == 1
     assert "digital.dat" in capsys.readouterr().err
 
 
@@ -100,5 +101,5 @@ def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "37")
     (tmp_path / "digital.dat").write_text("0 1 0 x\n")
-    assert main() == 1
+    assert main(["digital"]) == 1
     assert "error:" in capsys.readouterr().err
