@@ -249,10 +249,12 @@ At Nc = 2^14 one count is 0.0146 °C, a seventeenth of a step.
 
    python3 -m trim --bath 37.05 --nc 16384 readings.csv -o codes.csv
 
-The DAC's step is 2.000 to 2.007 mV over the corners (trim bench), against the
-procedure's 2.0 mV, so a die trimmed 32 codes from code 32 keeps at most 1.2 mV
-(0.15 °C): half a step and 0.2 mV of step error. Running the procedure again on
-readings taken at the codes it wrote moves a die by at most one code.
+The nominal DAC's step is 2.000 to 2.007 mV over the corners (trim bench), against
+the procedure's 2.0 mV. The nominal DAC therefore leaves a die trimmed 32 codes from
+code 32 at most 1.2 mV (0.15 °C) from the nominal output, which is half a step and
+0.2 mV of step error. Each die's own DAC mismatch adds to this residual. Running the
+procedure again on readings taken at the codes it wrote moves a die by at most one
+code.
 
 .. image:: plots/trim_transfer.png
 
